@@ -1,0 +1,148 @@
+"""Shared parts of the Geodrop command benches (trim, tempco, startup).
+
+signoff runs a command bench once for each corner and mismatch sample, from the project's
+root, with SIGNOFF_DIR (the run folder), SIGNOFF_HEADER (models, seed, temperature, vdd)
+and SIGNOFF_NETLIST (the leaf cells) set.  These benches write their own decks there,
+run ngspice on them, and print figures as "name = number".  Any ngspice error, a missing
+value or an operating point outside its window raises, and the bench exits non-zero: a
+dead circuit voids the run instead of passing.
+
+The test circuit is the one every Geodrop bench uses: VIN from the source through 1 Ohm,
+VOUT loaded by a 100 pF cap_cmim and the current sink, VSENSE tied at the load, trim pins
+driven at VIN or GND level through 1 kOhm.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import measure  # noqa: E402
+from model.trim import code_bits  # noqa: E402
+
+# Windows of a live operating point.  A DC figure is printed only inside them.
+VREF_WINDOW = (0.80, 1.00)
+VOUT_WINDOW = (1.00, 1.40)
+
+# Nodes of a live operating point, to start the Newton iteration there.  The windows above,
+# not these, decide whether a run counts; the startup bench shows that the circuit gets
+# there from a supply ramp.
+NODESET = ".nodeset v(xdut.vref)=0.9 v(xdut.fb)=0.9 v(xdut.xgain.vtop)=2.2 v(vout)=1.2 v(xdut.vsref)=1.2"
+
+_ERROR = re.compile(
+    r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
+    r"no such (vector|command)|unable to open|undefined parameter|too (few|many) parameters",
+    re.I,
+)
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or gave no usable figure."""
+
+
+def settings() -> dict:
+    """The corner this run is at, from signoff's environment (missing ones raise)."""
+    need = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD"]
+    missing = [k for k in need if not os.environ.get(k)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return {
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "temp": measure.parse_number(os.environ["SIGNOFF_TEMP"], "SIGNOFF_TEMP"),
+        "vdd": measure.parse_number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD"),
+        "sample": os.environ.get("SIGNOFF_SEED", "") != "",
+    }
+
+
+def trim_params(code: int) -> str:
+    """.param lines b5..b0 for a trim code (1 ties the pin to VIN, 0 to GND)."""
+    bits = code_bits(code)
+    return ".param " + " ".join(f"b{5 - i}={bit}" for i, bit in enumerate(bits))
+
+
+def alter_code(code: int) -> str:
+    """Control lines that move the circuit to another code (same mismatch draw)."""
+    bits = code_bits(code)
+    return "\n".join(f"alterparam b{5 - i}={bit}" for i, bit in enumerate(bits)) + "\nreset"
+
+
+def circuit(code: int, iload: str, vin: str = "dc {vdd}") -> str:
+    """The regulator with its load and source; vin is the source's value or waveform."""
+    pins = "\n".join(
+        f"et{k} t{k}s 0 vin 0 {{b{k}}}\nrt{k} t{k}s t{k} 1k" for k in range(5, -1, -1)
+    )
+    return f""".include {ROOT}/ip/geodrop.spice
+{trim_params(code)}
+vsrc vsrc 0 {vin}
+rsrc vsrc vin 1
+xdut vin vout vout 0 t5 t4 t3 t2 t1 t0 geodrop
+xcl vout 0 cap_cmim w=258.2u l=258.2u
+iload vout 0 {iload}
+{pins}
+"""
+
+
+def run(name: str, body: str, cfg: dict) -> str:
+    """Write DIR/name.sp (header, cells, body), run ngspice there, return its output."""
+    deck = cfg["dir"] / f"{name}.sp"
+    deck.write_text(
+        f"* Geodrop {name}\n.include {cfg['header']}\n.include {cfg['netlist']}\n{body}\n.end\n"
+    )
+    done = subprocess.run(
+        ["ngspice", "-b", str(deck)], cwd=cfg["dir"], capture_output=True, text=True, timeout=1800
+    )
+    log = done.stdout + done.stderr
+    (cfg["dir"] / f"{name}.log").write_text(log)
+    bad = [line.strip() for line in log.splitlines() if _ERROR.search(line)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed in {name}.sp (exit {done.returncode}): {bad[:3]}")
+    return log
+
+
+def values(log: str, prefix: str) -> dict[str, float]:
+    """The 'prefix NAME value' lines a deck echoed, as a dict; a garbled value raises."""
+    out = {}
+    for line in log.splitlines():
+        parts = line.split()
+        if len(parts) == 3 and parts[0] == prefix:
+            if parts[1] in out:
+                raise BenchError(f"{prefix} {parts[1]} printed twice")
+            out[parts[1]] = measure.parse_number(parts[2], f"{prefix} {parts[1]}")
+    return out
+
+
+def check_live(vref: float, vout: float, where: str) -> None:
+    """Raise unless VREF and VOUT lie in their windows (a dead state voids the run)."""
+    if not measure.in_window(vref, *VREF_WINDOW):
+        raise BenchError(f"{where}: VREF = {vref:.4f} V outside {VREF_WINDOW}: not a live operating point")
+    if not measure.in_window(vout, *VOUT_WINDOW):
+        raise BenchError(f"{where}: VOUT = {vout:.4f} V outside {VOUT_WINDOW}: not a live operating point")
+
+
+def op_lines(tag: str, temp: float | None = None) -> str:
+    """Control lines: an operating point (at temp if given), echoing VREF, VOUT, VTOP."""
+    t = f"option temp={temp}\n" if temp is not None else ""
+    return (
+        f"{t}op\n"
+        f'echo "op {tag}.vref $&v(xdut.vref)"\n'
+        f'echo "op {tag}.vout $&v(vout)"\n'
+        f'echo "op {tag}.vtop $&v(xdut.xgain.vtop)"'
+    )
+
+
+def main_guard(fn) -> None:
+    """Run a bench's main; a BenchError or ValueError prints its reason and exits 1."""
+    try:
+        fn()
+    except (BenchError, ValueError, FileNotFoundError, subprocess.TimeoutExpired) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,54 @@
+Geodrop gainloop: gain-stage loop (amplifier around the compensated divider) broken between FBO and FBI
+* The five blocks are joined as in ip/geodrop.spice, except that the gain stage's FBO and
+* FBI meet through an AC source in series (FBI is the amplifier's input gate, so the
+* injection is exact). T = -v(fbo)/v(fbi); negative feedback gives T > 0 at low frequency.
+* The regulator around it runs closed (VSENSE at the load, 1 mA, 100 pF cap_cmim), mid code.
+* pm_deg and ugf_mhz are printed only if |T| >= 40 dB at 10 Hz with that sign, and the
+* operating point has VREF and VOUT in their windows.
+vsrc vsrc 0 dc {vdd}
+rsrc vsrc vin 1
+xref  vin 0 vref iref gdr_ref
+xbias vin 0 iref ibg ibe rdy gdr_bias
+xgain vin 0 vref ibg rdy fbi fbo t5 t4 t3 t2 t1 t0 vsref gdr_gain
+xea   vin 0 vout vsref ibe rdy g cx gdr_ea
+xpass vin g vout cx gdr_pass
+vinj fbi fbo dc 0 ac 1
+xcl vout 0 cap_cmim w=258.2u l=258.2u
+iload vout 0 dc 1m
+rt5 vin t5 1k
+rt4 0 t4 1k
+rt3 0 t3 1k
+rt2 0 t2 1k
+rt1 0 t1 1k
+rt0 0 t0 1k
+.nodeset v(vref)=0.9 v(fbo)=0.9 v(xgain.vtop)=2.2 v(vout)=1.2 v(vsref)=1.2
+.control
+setplot const
+let vo = 0
+let vr = 0
+op
+let const.vo = v(vout)
+let const.vr = v(vref)
+ac dec 40 10 1g
+let t = -v(fbo)/v(fbi)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let t0db = tdb[0]
+let t0re = real(t[0])
+meas ac ugf when tdb=0 fall=1
+meas ac phu find tph at=ugf
+if const.vr < 0.8 | const.vr > 1.0 | const.vo < 1.0 | const.vo > 1.4
+  echo "dead operating point: loop figures not printed"
+else
+  echo "lf_gain_db = $&t0db"
+  if t0db >= 40 & t0re > 0
+    let pm_deg = 180 + phu
+    let ugf_mhz = ugf/1e6
+    echo "pm_deg = $&pm_deg"
+    echo "ugf_mhz = $&ugf_mhz"
+  else
+    echo "loop gain below 40 dB or of the wrong sign: pm_deg not printed"
+  end
+end
+.endc
+.end

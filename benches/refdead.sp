@@ -1,0 +1,27 @@
+Geodrop refdead: the reference leaves a .nodeset at its zero-current state
+* Every node of the reference's core, its cascode bias and its start-up node is set to the
+* value it has when no current flows (core nodes at VIN or GND, start-up node at GND), and
+* the operating point starts from there; a transient of 200 us follows at {vdd}. A static
+* start-up leaves that state; a dead reference stays in it (or the op settles there) and
+* vref_v reads about 0. The whole regulator is present, at mid code, 0.1 mA.
+.include ip/geodrop.spice
+vsrc vsrc 0 dc {vdd}
+rsrc vsrc vin 1
+xdut vin vout vout 0 t5 t4 t3 t2 t1 t0 geodrop
+xcl vout 0 cap_cmim w=258.2u l=258.2u
+iload vout 0 dc 0.1m
+rt5 vin t5 1k
+rt4 0 t4 1k
+rt3 0 t3 1k
+rt2 0 t2 1k
+rt1 0 t1 1k
+rt0 0 t0 1k
+.nodeset v(xdut.xref.s)={vdd} v(xdut.xref.x)={vdd} v(xdut.xref.y)={vdd} v(xdut.xref.n1)=0
++ v(xdut.vref)=0 v(xdut.xref.vb)=0 v(xdut.xref.su)=0 v(xdut.iref)={vdd}
+.control
+save v(xdut.vref) v(vout)
+tran 100n 200u 0 500n
+meas tran vref_v find v(xdut.vref) at=200u
+meas tran vout_end find v(vout) at=200u
+.endc
+.end

@@ -1,0 +1,64 @@
+"""startup bench (command): the production trim at 27 C, then a supply ramp with that code.
+
+The trim runs at 27 C, 3.3 V, 1 mA as in the trim bench.  Then, at the run's temperature,
+VIN ramps from 0 to the corner's supply in --ramp-us microseconds (through 1 Ohm), with a
+0.1 mA sink and the 100 pF cap_cmim at VOUT, from a zero state (uic).
+
+Prints reach_us (first time VOUT reaches 1.14 V, counted from the ramp's start), peak_v
+(the highest VOUT from t = 0), ref_us (the time after which VREF stays within 2% of its
+final value) and code.  A run whose VREF or VOUT at the end lies outside its window, or
+whose output never reaches 1.14 V, prints no reach_us and exits non-zero.
+"""
+
+from __future__ import annotations
+
+import argparse
+
+import numpy as np
+
+from common import circuit, check_live, main_guard, run, settings, BenchError
+from model import measure
+from trim import trim_and_check
+
+REACH_V = 1.14
+SETTLE = 0.02
+
+
+def main() -> None:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--ramp-us", type=float, required=True, help="supply ramp time in us")
+    args = parser.parse_args()
+    if not args.ramp_us > 0:
+        raise ValueError("--ramp-us must be positive")
+    cfg = settings()
+    _, code, _, _ = trim_and_check(cfg)
+    ramp = args.ramp_us * 1e-6
+    stop = ramp + 150e-6
+    step = min(ramp / 200, 0.2e-6) if args.ramp_us <= 100 else 2e-6
+    body = (
+        circuit(code, "dc 0.1m", vin=f"pwl(0 0 {ramp:g} {{vdd}})")
+        + f".control\nsave v(vout) v(xdut.vref)\noption temp={cfg['temp']}\n"
+        + f"tran {step / 4:g} {stop:g} 0 {step:g} uic\n"
+        + "wrdata startup_wave.txt v(vout) v(xdut.vref)\n.endc\n"
+    )
+    run("startup", body, cfg)
+    t, y = measure.read_wrdata(cfg["dir"] / "startup_wave.txt", 4)
+    vout, vref = y[:, 0], y[:, 1]
+    check_live(vref[-1], vout[-1], "startup at the end of the run")
+    peak = float(np.max(vout))
+    above = np.nonzero(vout >= REACH_V)[0]
+    if above.size == 0:
+        raise BenchError(f"VOUT never reached {REACH_V} V (highest {peak:.4f} V)")
+    i = above[0]
+    # linear interpolation of the crossing between samples i-1 and i
+    t_reach = t[i] if i == 0 else t[i - 1] + (REACH_V - vout[i - 1]) * (t[i] - t[i - 1]) / (vout[i] - vout[i - 1])
+    outside = np.nonzero(np.abs(vref - vref[-1]) > SETTLE * vref[-1])[0]
+    t_ref = 0.0 if outside.size == 0 else t[min(outside[-1] + 1, len(t) - 1)]
+    print(f"code = {code}")
+    print(f"reach_us = {t_reach * 1e6:.3f}")
+    print(f"peak_v = {peak:.5f}")
+    print(f"ref_us = {t_ref * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    main_guard(main)

@@ -1,0 +1,84 @@
+"""trim bench (command): the production trim at 27 C, 3.3 V, 1 mA, on the whole regulator.
+
+1. Run A: the output at mid code 32 (Vmid); at a nominal run (no mismatch seed) also the
+   output at all 64 codes, for the spans, the largest step and the mean step (LSB).
+2. The production trim procedure (model/trim.py) picks the code from Vmid alone.
+3. Run B, same seed (the same mismatch draw): mid code again, which must agree with run A
+   to 1 uV, then the computed code; error_mv = |VOUT(code) - 1.200 V|.
+Mismatch samples simulate only the mid and the computed code.
+
+Prints: vmid_v, code, error_mv, vtop_v; at nominal runs also span_down_mv, span_up_mv,
+step_max_mv, lsb_mv, and monotonic (1 or 0).
+"""
+
+from __future__ import annotations
+
+from common import (NODESET, alter_code, check_live, circuit, main_guard, op_lines, run,
+                    settings, values, BenchError)
+from model import measure
+from model.trim import MID_CODE, TARGET_V, trim
+
+TEMP = 27.0
+ILOAD = "1m"
+
+
+def deck(codes: list[int]) -> str:
+    """Operating points at 27 C, one a code, in one run (one mismatch draw)."""
+    lines = []
+    for i, code in enumerate(codes):
+        if i:
+            lines.append(alter_code(code))
+        lines.append(op_lines(f"c{code}", TEMP))
+    control = "\n".join(lines)
+    return f"{circuit(codes[0], ILOAD)}\n{NODESET}\n.control\n{control}\n.endc\n"
+
+
+def measure_codes(cfg: dict, name: str, codes: list[int]) -> dict[int, dict[str, float]]:
+    got = values(run(name, deck(codes), cfg), "op")
+    out = {}
+    for code in codes:
+        try:
+            vref, vout, vtop = (got[f"c{code}.{k}"] for k in ("vref", "vout", "vtop"))
+        except KeyError as missing:
+            raise BenchError(f"{name}: no value {missing} at code {code}") from None
+        check_live(vref, vout, f"{name} code {code}")
+        out[code] = {"vref": vref, "vout": vout, "vtop": vtop}
+    return out
+
+
+def trim_and_check(cfg: dict, all_codes: bool = False) -> tuple[float, int, float, dict]:
+    """Shared by trim, tempco and startup: Vmid, the code, its output, run A's points.
+
+    all_codes adds the other 63 codes to run A (the trim bench's nominal runs)."""
+    sweep = [MID_CODE] + ([c for c in range(64) if c != MID_CODE] if all_codes else [])
+    a = measure_codes(cfg, "trim_a", sweep)
+    vmid = a[MID_CODE]["vout"]
+    result = trim(vmid)
+    b = measure_codes(cfg, "trim_b", [MID_CODE, result.code] if result.code != MID_CODE else [MID_CODE])
+    if abs(b[MID_CODE]["vout"] - vmid) > 1e-6:
+        raise BenchError(f"runs A and B disagree at mid code: {vmid} vs {b[MID_CODE]['vout']} V")
+    return vmid, result.code, b[result.code]["vout"], {"a": a, "result": result}
+
+
+def main() -> None:
+    cfg = settings()
+    vmid, code, vcode, info = trim_and_check(cfg, all_codes=not cfg["sample"])
+    a = info["a"]
+    print(f"code = {code}")
+    if info["result"].clamped:
+        print(f"note: {info['result'].message}")
+    print(f"vmid_v = {vmid:.6f}")
+    print(f"vtop_v = {a[MID_CODE]['vtop']:.6f}")
+    print(f"error_mv = {abs(vcode - TARGET_V) * 1e3:.4f}")
+    if not cfg["sample"]:
+        curve = [a[c]["vout"] for c in range(64)]
+        down, up = measure.spans_mv(curve)
+        print(f"span_down_mv = {down:.3f}")
+        print(f"span_up_mv = {up:.3f}")
+        print(f"step_max_mv = {measure.step_max_mv(curve):.4f}")
+        print(f"lsb_mv = {(curve[63] - curve[0]) / 63 * 1e3:.4f}")
+        print(f"monotonic = {int(measure.is_monotonic(curve, strict=True))}")
+
+
+if __name__ == "__main__":
+    main_guard(main)
