@@ -27,9 +27,12 @@ if str(ROOT) not in sys.path:
 from model import measure  # noqa: E402
 from model.trim import code_bits  # noqa: E402
 
-# Windows of a live operating point.  A DC figure is printed only inside them.
+# Windows of a live operating point.  A DC figure is printed only inside them.  The VOUT
+# window holds every trim code of an untrimmed part that trim_reach allows (1.08 to 1.32 V
+# at mid code, +-0.2 V over the codes) and excludes the dead states (VOUT near 0 V, or G
+# pulled low so that VOUT follows VIN above 2.4 V).
 VREF_WINDOW = (0.80, 1.00)
-VOUT_WINDOW = (1.00, 1.40)
+VOUT_WINDOW = (0.85, 1.55)
 
 # Nodes of a live operating point, to start the Newton iteration there.  The windows above,
 # not these, decide whether a run counts; the startup bench shows that the circuit gets
