@@ -7,7 +7,7 @@ run ngspice on them, and print figures as "name = number".  Any ngspice error, a
 value or an operating point outside its window raises, and the bench exits non-zero: a
 dead circuit voids the run instead of passing.
 
-The test circuit is the one every Geodrop bench uses: VIN from the source through 1 Ohm,
+The test circuit is the one every Geodrop bench uses: VIN from the source through 1 Ohm (1 nF at the pin),
 VOUT loaded by a 100 pF cap_cmim and the current sink, VSENSE tied at the load, trim pins
 driven at VIN or GND level through 1 kOhm.
 """
@@ -36,8 +36,11 @@ VOUT_WINDOW = (0.85, 1.55)
 
 # Nodes of a live operating point, to start the Newton iteration there.  The windows above,
 # not these, decide whether a run counts; the startup bench shows that the circuit gets
-# there from a supply ramp.
+# there from a supply ramp.  NODESET is the seed that benches/nodeset.py solves from;
+# NODESET_INCLUDE, every net of that solution, is what the benches start from (with the
+# seed alone, about half of the mismatch samples failed to converge: design-notes.md).
 NODESET = ".nodeset v(xdut.vref)=0.9 v(xdut.fb)=0.9 v(xdut.xgain.vtop)=2.2 v(vout)=1.2 v(xdut.vsref)=1.2"
+NODESET_INCLUDE = f".include {ROOT}/benches/nodeset.inc"
 
 _ERROR = re.compile(
     r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
@@ -78,18 +81,22 @@ def alter_code(code: int) -> str:
     return "\n".join(f"alterparam b{5 - i}={bit}" for i, bit in enumerate(bits)) + "\nreset"
 
 
-def circuit(code: int, iload: str, vin: str = "dc {vdd}") -> str:
-    """The regulator with its load and source; vin is the source's value or waveform."""
+def circuit(code: int, iload_ma: str, vin: str = "dc {vdd}") -> str:
+    """The regulator with its load and source: iload_ma is the sink's control source in mA
+    (benches/sink.inc), vin the input source's value or waveform."""
     pins = "\n".join(
         f"et{k} t{k}s 0 vin 0 {{b{k}}}\nrt{k} t{k}s t{k} 1k" for k in range(5, -1, -1)
     )
     return f""".include {ROOT}/ip/geodrop.spice
+.include {ROOT}/benches/sink.inc
 {trim_params(code)}
 vsrc vsrc 0 {vin}
 rsrc vsrc vin 1
+cvin vin 0 1n
 xdut vin vout vout 0 t5 t4 t3 t2 t1 t0 geodrop
 xcl vout 0 cap_cmim w=258.2u l=258.2u
-iload vout 0 {iload}
+xload vout 0 il gdr_sink
+vil il 0 {iload_ma}
 {pins}
 """
 

@@ -7,6 +7,7 @@ Geodrop gainloop: gain-stage loop (amplifier around the compensated divider) bro
 * operating point has VREF and VOUT in their windows.
 vsrc vsrc 0 dc {vdd}
 rsrc vsrc vin 1
+cvin vin 0 1n
 xref  vin 0 vref iref gdr_ref
 xbias vin 0 iref ibg ibe rdy gdr_bias
 xgain vin 0 vref ibg rdy fbi fbo t5 t4 t3 t2 t1 t0 vsref gdr_gain
@@ -37,7 +38,7 @@ let t0db = tdb[0]
 let t0re = real(t[0])
 meas ac ugf when tdb=0 fall=1
 meas ac phu find tph at=ugf
-if const.vr < 0.8 | const.vr > 1.0 | const.vo < 1.0 | const.vo > 1.4
+if const.vr < 0.8 | const.vr > 1.0 | const.vo < 0.85 | const.vo > 1.55
   echo "dead operating point: loop figures not printed"
 else
   echo "lf_gain_db = $&t0db"

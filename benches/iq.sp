@@ -1,14 +1,18 @@
 Geodrop iq: input current less load current, 0.1 mA load, from a transient that ramps VIN from 0
-* VIN ramps 0 -> {vdd} in 10 us through 1 Ohm; 100 pF cap_cmim and a 0.1 mA sink at VOUT,
+* VIN ramps 0 -> {vdd} in 10 us through 1 Ohm (1 nF at the pin) from the operating point at VIN = 0 (every
+* node at 0 V: the zero state); 100 pF cap_cmim and a 0.1 mA sink at VOUT,
 * VSENSE tied at the load, mid code 32. The current is averaged over 180-200 us, after
 * start-up; printed only when VREF and VOUT are then in their windows, so a dead
 * (zero-current) state voids the run instead of reading about 0 uA.
 .include ip/geodrop.spice
+.include benches/sink.inc
 vsrc vsrc 0 pwl(0 0 10u {vdd})
 rsrc vsrc vin 1
+cvin vin 0 1n
 xdut vin vout vout 0 t5 t4 t3 t2 t1 t0 geodrop
 xcl vout 0 cap_cmim w=258.2u l=258.2u
-iload vout 0 dc 0.1m
+xload vout 0 il gdr_sink
+vil il 0 dc 0.1
 rt5 vin t5 1k
 rt4 0 t4 1k
 rt3 0 t3 1k
@@ -17,11 +21,15 @@ rt1 0 t1 1k
 rt0 0 t0 1k
 .control
 save v(vout) v(xdut.vref) i(vsrc)
-tran 50n 200u 0 200n uic
+tran 50n 200u 0 200n
+* a measure that fails (a run cut short) leaves these at 0, which reads as a dead state
+let isup = 0
+let vo = 0
+let vr = 0
 meas tran isup avg i(vsrc) from=180u to=200u
 meas tran vo find v(vout) at=200u
 meas tran vr find v(xdut.vref) at=200u
-if vr < 0.8 | vr > 1.0 | vo < 1.0 | vo > 1.4
+if vr < 0.8 | vr > 1.0 | vo < 0.85 | vo > 1.55 | isup = 0
   echo "dead state at 200 us: iq_ua not printed"
 else
   let iq_ua = (-isup - 0.1m)*1e6

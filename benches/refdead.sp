@@ -5,11 +5,14 @@ Geodrop refdead: the reference leaves a .nodeset at its zero-current state
 * start-up leaves that state; a dead reference stays in it (or the op settles there) and
 * vref_v reads about 0. The whole regulator is present, at mid code, 0.1 mA.
 .include ip/geodrop.spice
+.include benches/sink.inc
 vsrc vsrc 0 dc {vdd}
 rsrc vsrc vin 1
+cvin vin 0 1n
 xdut vin vout vout 0 t5 t4 t3 t2 t1 t0 geodrop
 xcl vout 0 cap_cmim w=258.2u l=258.2u
-iload vout 0 dc 0.1m
+xload vout 0 il gdr_sink
+vil il 0 dc 0.1
 rt5 vin t5 1k
 rt4 0 t4 1k
 rt3 0 t3 1k

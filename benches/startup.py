@@ -1,8 +1,9 @@
 """startup bench (command): the production trim at 27 C, then a supply ramp with that code.
 
 The trim runs at 27 C, 3.3 V, 1 mA as in the trim bench.  Then, at the run's temperature,
-VIN ramps from 0 to the corner's supply in --ramp-us microseconds (through 1 Ohm), with a
-0.1 mA sink and the 100 pF cap_cmim at VOUT, from a zero state (uic).
+VIN ramps from 0 to the corner's supply in --ramp-us microseconds (through 1 Ohm (1 nF at the pin)), with a
+0.1 mA sink (benches/sink.inc) and the 100 pF cap_cmim at VOUT, from the operating point at
+VIN = 0 (every node at 0 V: the zero state).
 
 Prints reach_us (first time VOUT reaches 1.14 V, counted from the ramp's start), peak_v
 (the highest VOUT from t = 0), ref_us (the time after which VREF stays within 2% of its
@@ -34,11 +35,13 @@ def main() -> None:
     _, code, _, _ = trim_and_check(cfg)
     ramp = args.ramp_us * 1e-6
     stop = ramp + 150e-6
-    step = min(ramp / 200, 0.2e-6) if args.ramp_us <= 100 else 2e-6
+    # largest time step: 1/500 of a short ramp (20 ns for 10 us; with 50 ns the -40 C ramp
+    # stalled at VIN = 0.9 V: design-notes.md), 2 us for a slow one
+    step = min(ramp / 500, 0.2e-6) if args.ramp_us <= 100 else 2e-6
     body = (
-        circuit(code, "dc 0.1m", vin=f"pwl(0 0 {ramp:g} {{vdd}})")
+        circuit(code, "dc 0.1", vin=f"pwl(0 0 {ramp:g} {{vdd}})")
         + f".control\nsave v(vout) v(xdut.vref)\noption temp={cfg['temp']}\n"
-        + f"tran {step / 4:g} {stop:g} 0 {step:g} uic\n"
+        + f"tran {step / 4:g} {stop:g} 0 {step:g}\n"
         + "wrdata startup_wave.txt v(vout) v(xdut.vref)\n.endc\n"
     )
     run("startup", body, cfg)

@@ -10,7 +10,7 @@ Prints window_mv (peak-to-peak output), and both sides of the cancellation: vref
 
 from __future__ import annotations
 
-from common import NODESET, circuit, check_live, main_guard, op_lines, run, settings, values, BenchError
+from common import NODESET_INCLUDE, circuit, check_live, main_guard, op_lines, run, settings, values, BenchError
 from model import measure
 from trim import ILOAD, trim_and_check
 
@@ -21,7 +21,7 @@ def main() -> None:
     cfg = settings()
     vmid, code, vcode, _ = trim_and_check(cfg)
     control = "\n".join(op_lines(f"t{i}", t) for i, t in enumerate(TEMPS))
-    got = values(run("tempco", f"{circuit(code, ILOAD)}\n{NODESET}\n.control\n{control}\n.endc\n", cfg), "op")
+    got = values(run("tempco", f"{circuit(code, ILOAD)}\n{NODESET_INCLUDE}\n.control\n{control}\n.endc\n", cfg), "op")
     vout, vref, vtop = [], [], []
     for i, t in enumerate(TEMPS):
         try:

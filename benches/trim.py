@@ -13,13 +13,13 @@ step_max_mv, lsb_mv, and monotonic (1 or 0).
 
 from __future__ import annotations
 
-from common import (NODESET, alter_code, check_live, circuit, main_guard, op_lines, run,
+from common import (NODESET_INCLUDE, alter_code, check_live, circuit, main_guard, op_lines, run,
                     settings, values, BenchError)
 from model import measure
 from model.trim import MID_CODE, TARGET_V, trim
 
 TEMP = 27.0
-ILOAD = "1m"
+ILOAD = "dc 1"  # mA, the sink's control (benches/sink.inc)
 
 
 def deck(codes: list[int]) -> str:
@@ -30,7 +30,7 @@ def deck(codes: list[int]) -> str:
             lines.append(alter_code(code))
         lines.append(op_lines(f"c{code}", TEMP))
     control = "\n".join(lines)
-    return f"{circuit(codes[0], ILOAD)}\n{NODESET}\n.control\n{control}\n.endc\n"
+    return f"{circuit(codes[0], ILOAD)}\n{NODESET_INCLUDE}\n.control\n{control}\n.endc\n"
 
 
 def measure_codes(cfg: dict, name: str, codes: list[int]) -> dict[int, dict[str, float]]:
