@@ -19,7 +19,7 @@
 * TC KNOB: wr = width of the MR unit (w of xmr, xmrc, xmp3, xmp3c; all four the
 *   same so the VREF copy stays 1:1), m=3, l=10u.  Wider = lower current density
 *   = further from the PMOS zero-TC point = more negative TC.
-*   Simulated (tt, 3.3 V, -40..125 C end-point slope, Rx as below):
+*   Simulated (tt, 3.3 V, -40..125 C end-point slope, last Rx segment 110u):
 *       wr=1.5u: -0.31 mV/K (VREF 0.947)   wr=2.0u: -0.51 mV/K (VREF 0.900)
 *       wr=2.5u: -0.64 mV/K (VREF 0.868)   wr=3.0u: -0.73 mV/K (VREF 0.844)
 *   i.e. about -0.33 mV/K per +1 um of wr around 2u; range -0.35..-0.65 mV/K is
@@ -50,16 +50,17 @@ xr1_11 r1_10 r1_11 GND rhigh w=1u l=100u b=0 m=1
 xr1_12 r1_11 S     GND rhigh w=1u l=100u b=0 m=1
 
 * ---- PMOS core ----
-* MR: the Vth device; 3 x 2u/10u at 0.5 uA -> VSG ~0.89 V, TC ~-0.5 mV/K (TC KNOB wr)
-xmr   Y  S  VIN VIN sg13_hv_pmos w=2u l=10u ng=1 m=3
+* MR: the Vth device; 3 x 2.14u/10u at 0.5 uA -> VSG ~0.89 V, TC ~-0.56 mV/K (TC KNOB wr):
+*     wr = 2.14u centres the output's temperature window at tt (tempco bench: 3.4 mV)
+xmr   Y  S  VIN VIN sg13_hv_pmos w=2.14u l=10u ng=1 m=3
 * MRc: diode in the MR branch, same size as MP3c so MR and MP3 see equal VSD
-xmrc  X  X  Y   Y   sg13_hv_pmos w=2u l=10u ng=1 m=3
+xmrc  X  X  Y   Y   sg13_hv_pmos w=2.14u l=10u ng=1 m=3
 * M2: source follower closing the loop into R1; 6 x 2u/10u (low VSG, own well
 *     tied to S: no body effect) to keep X high enough for the NMOS cascode at 2.7 V
 xm2   N1 X  S   S   sg13_hv_pmos w=2u l=10u ng=1 m=6
 * MP3/MP3c: 1:1 copy of MR into Rx (same unit and m as MR/MRc), cascode gate X
-xmp3  Y3   S  VIN VIN sg13_hv_pmos w=2u l=10u ng=1 m=3
-xmp3c VREF X  Y3  Y3  sg13_hv_pmos w=2u l=10u ng=1 m=3
+xmp3  Y3   S  VIN VIN sg13_hv_pmos w=2.14u l=10u ng=1 m=3
+xmp3c VREF X  Y3  Y3  sg13_hv_pmos w=2.14u l=10u ng=1 m=3
 
 * ---- NMOS mirror (cascoded, lower devices matched in VDS) ----
 * lower devices 12u/10u: W/L 1.2 keeps them in weak/moderate inversion so they stay
@@ -73,7 +74,7 @@ xmn2b X   VB X2M GND sg13_hv_nmos w=10u l=2u  ng=1 m=1
 xmn4a I4M  N1 GND GND sg13_hv_nmos w=12u l=10u ng=1 m=2
 xmn4b IREF VB I4M GND sg13_hv_nmos w=10u l=2u  ng=1 m=2
 
-* ---- Rx: 11 x 1u/100u + 1 x 1u/110u (fine trim) -> VREF = 0.90 V at tt 27 C ----
+* ---- Rx: 11 x 1u/100u + 1 x 1u/124u (fine trim) -> VREF = 0.90 V at tt 27 C ----
 xrx_1  VREF rx_1  GND rhigh w=1u l=100u b=0 m=1
 xrx_2  rx_1 rx_2  GND rhigh w=1u l=100u b=0 m=1
 xrx_3  rx_2 rx_3  GND rhigh w=1u l=100u b=0 m=1
@@ -85,7 +86,7 @@ xrx_8  rx_7 rx_8  GND rhigh w=1u l=100u b=0 m=1
 xrx_9  rx_8 rx_9  GND rhigh w=1u l=100u b=0 m=1
 xrx_10 rx_9 rx_10 GND rhigh w=1u l=100u b=0 m=1
 xrx_11 rx_10 rx_11 GND rhigh w=1u l=100u b=0 m=1
-xrx_12 rx_11 GND  GND rhigh w=1u l=110u b=0 m=1
+xrx_12 rx_11 GND  GND rhigh w=1u l=124u b=0 m=1
 * VREF filter: ~0.6 pF with Rx (1.8 Mohm) -> ~150 kHz pole, shunts supply coupling
 xcref VREF GND cap_cmim w=20u l=20u
 

@@ -1,0 +1,47 @@
+# Geodrop: build and check targets.  Run from the project's root.
+#   make test      the test command: pytest, then `signoff run` whole on each configuration
+#   make typical   every bench of signoff/geodrop.toml at the typical corner, no mismatch
+#   make nodeset   regenerate benches/nodeset.inc after a change of any block's nets
+#   make ztc vtop  the two design benches (PMOS ZTC point; VTOP at -40, 27, 125 C)
+#   make plots     the README's PNG plots (docs/plots/*.png)
+
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCHES := trim tempco startup startslow lineload loadstep iq loop gainloop noise refdead
+
+.PHONY: test pytest signoff typical nodeset ztc vtop plots clean
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Each configuration's whole run; its last line is the verdict, which .ci/run reads from
+# build/signoff-<name>.log.  Only SIGNOFF PASS is signed off.
+signoff:
+	@mkdir -p build
+	@status=0; for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  echo "signoff run $$c"; \
+	  signoff run $$c 2>&1 | tee build/signoff-$$n.log || status=1; \
+	done; exit $$status
+
+typical:
+	@set -e; for b in $(BENCHES); do signoff sim signoff/geodrop.toml $$b --corner tt --samples 0; done
+
+nodeset:
+	$(PYTHON) benches/nodeset.py
+
+ztc:
+	$(PYTHON) docs/plots/ztc.py
+
+vtop:
+	$(PYTHON) docs/plots/vtop.py
+
+plots: ztc vtop
+
+clean:
+	rm -rf build
