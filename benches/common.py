@@ -30,17 +30,28 @@ from model.trim import code_bits  # noqa: E402
 # Windows of a live operating point.  A DC figure is printed only inside them.  The VOUT
 # window holds every trim code of an untrimmed part that trim_reach allows (1.08 to 1.32 V
 # at mid code, +-0.2 V over the codes) and excludes the dead states (VOUT near 0 V, or G
-# pulled low so that VOUT follows VIN above 2.4 V).
-VREF_WINDOW = (0.80, 1.00)
+# pulled low so that VOUT follows VIN above 2.4 V).  The VREF window holds the reference
+# over the corners and temperatures (0.84 V at tt, 125 C; 1.00 V at ss, -40 C) and excludes
+# its zero-current state near 0 V.
+VREF_WINDOW = (0.70, 1.10)
 VOUT_WINDOW = (0.85, 1.55)
 
 # Nodes of a live operating point, to start the Newton iteration there.  The windows above,
 # not these, decide whether a run counts; the startup bench shows that the circuit gets
-# there from a supply ramp.  NODESET is the seed that benches/nodeset.py solves from;
-# NODESET_INCLUDE, every net of that solution, is what the benches start from (with the
-# seed alone, about half of the mismatch samples failed to converge: design-notes.md).
+# there from a supply ramp.  NODESET is a five-net seed; the benches start from every net
+# of a solution at their own process (benches/nodeset.py): with the seed alone, about half
+# of the mismatch samples failed to converge, and from the typical solution the slow corner
+# failed (design-notes.md).
 NODESET = ".nodeset v(xdut.vref)=0.9 v(xdut.fb)=0.9 v(xdut.xgain.vtop)=2.2 v(vout)=1.2 v(xdut.vsref)=1.2"
-NODESET_INCLUDE = f".include {ROOT}/benches/nodeset.inc"
+
+
+def nodeset_include(cfg: dict) -> str:
+    """The .include of the nodeset of this run's process (tt, ss or ff)."""
+    path = ROOT / "benches" / f"nodeset_{cfg['process']}.inc"
+    if not path.is_file():
+        raise BenchError(f"no nodeset for process {cfg['process']!r}: {path} is missing")
+    return f".include {path}"
+
 
 _ERROR = re.compile(
     r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
@@ -66,6 +77,7 @@ def settings() -> dict:
         "temp": measure.parse_number(os.environ["SIGNOFF_TEMP"], "SIGNOFF_TEMP"),
         "vdd": measure.parse_number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD"),
         "sample": os.environ.get("SIGNOFF_SEED", "") != "",
+        "process": os.environ.get("SIGNOFF_PROCESS", ""),
     }
 
 

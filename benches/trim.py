@@ -13,7 +13,7 @@ step_max_mv, lsb_mv, and monotonic (1 or 0).
 
 from __future__ import annotations
 
-from common import (NODESET_INCLUDE, alter_code, check_live, circuit, main_guard, op_lines, run,
+from common import (nodeset_include, alter_code, check_live, circuit, main_guard, op_lines, run,
                     settings, values, BenchError)
 from model import measure
 from model.trim import MID_CODE, TARGET_V, trim
@@ -22,7 +22,7 @@ TEMP = 27.0
 ILOAD = "dc 1"  # mA, the sink's control (benches/sink.inc)
 
 
-def deck(codes: list[int]) -> str:
+def deck(cfg: dict, codes: list[int]) -> str:
     """Operating points at 27 C, one a code, in one run (one mismatch draw)."""
     lines = []
     for i, code in enumerate(codes):
@@ -30,11 +30,11 @@ def deck(codes: list[int]) -> str:
             lines.append(alter_code(code))
         lines.append(op_lines(f"c{code}", TEMP))
     control = "\n".join(lines)
-    return f"{circuit(codes[0], ILOAD)}\n{NODESET_INCLUDE}\n.control\n{control}\n.endc\n"
+    return f"{circuit(codes[0], ILOAD)}\n{nodeset_include(cfg)}\n.control\n{control}\n.endc\n"
 
 
 def measure_codes(cfg: dict, name: str, codes: list[int]) -> dict[int, dict[str, float]]:
-    got = values(run(name, deck(codes), cfg), "op")
+    got = values(run(name, deck(cfg, codes), cfg), "op")
     out = {}
     for code in codes:
         try:

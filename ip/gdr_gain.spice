@@ -14,8 +14,9 @@
 *       - RA0 = 118 u - upper trim segments (2^k u, PMOS switch each) - VTOP
 * Bit k = 1 shorts the upper 2^k segment and leaves the lower one in; bit k = 0 shorts the
 * lower one: the total stays constant and r(code) = (RB0 + 63 eps + (1 - eps) code) / Rtot,
-* Rtot = RA0 + RB0 + 63 (1 + eps), with eps = 0.02, the switch on-resistance as a share of
-* the segment it shorts (each switch scaled with its segment, so no carry error).
+* Rtot = RA0 + RB0 + 63 (1 + eps), with eps = 0.0067, the switch on-resistance as a share of
+* the segment it shorts (each switch scaled with its segment, so no carry error; m=3, as at
+* 0.02 the 31->32 step was 0.5 mV above the others and 7.03 mV at ff_hot).
 * The same numbers stand in model/trim.py (DESIGN); change both together.
 * Switches sit at the string's ends (lower near GND, upper near VTOP), where their gate drive
 * is largest and their on-resistance moves least with VIN.
@@ -96,17 +97,17 @@ xi0n b0 T0 GND GND sg13_hv_nmos w=0.5u l=0.45u
 * ---- upper string: VTOP - segments 32..1 u (PMOS switches, on when bit = 1) - RA0 - VSREF ---
 * PMOS at 1.8-2.2 V with gate at GND: Ron*W/L ~20 kOhm at tt 27 C; W/L = 20k/(eps 2^k u).
 xru5 VTOP a5 GND gdr_gain_u32
-xsu5 VTOP b5 a5 VTOP sg13_hv_pmos w=2.12u l=0.45u  ; W/L 4.7: Ron ~ 0.02 x 32 u
+xsu5 VTOP b5 a5 VTOP sg13_hv_pmos w=2.12u l=0.45u m=3    ; W/L 4.7: Ron ~ 0.0067 x 32 u
 xru4 a5 a4 GND gdr_gain_u16
-xsu4 a5 b4 a4 VTOP sg13_hv_pmos w=4.24u l=0.45u    ; W/L 9.4: 0.02 x 16 u
+xsu4 a5 b4 a4 VTOP sg13_hv_pmos w=4.24u l=0.45u m=3      ; W/L 9.4: 0.0067 x 16 u
 xru3 a4 a3 GND gdr_gain_u8
-xsu3 a4 b3 a3 VTOP sg13_hv_pmos w=8.48u l=0.45u    ; W/L 18.9: 0.02 x 8 u
+xsu3 a4 b3 a3 VTOP sg13_hv_pmos w=8.48u l=0.45u m=3      ; W/L 18.9: 0.0067 x 8 u
 xru2 a3 a2 GND gdr_gain_u4
-xsu2 a3 b2 a2 VTOP sg13_hv_pmos w=17u l=0.45u      ; W/L 37.7: 0.02 x 4 u
+xsu2 a3 b2 a2 VTOP sg13_hv_pmos w=17u l=0.45u m=3        ; W/L 37.7: 0.0067 x 4 u
 xru1 a2 a1 GND gdr_gain_u2
-xsu1 a2 b1 a1 VTOP sg13_hv_pmos w=33.9u l=0.45u    ; W/L 75: 0.02 x 2 u
+xsu1 a2 b1 a1 VTOP sg13_hv_pmos w=33.9u l=0.45u m=3      ; W/L 75: 0.0067 x 2 u
 xru0 a1 a0 GND gdr_gain_u1
-xsu0 a1 b0 a0 VTOP sg13_hv_pmos w=67.9u l=0.45u ng=4 ; W/L 151: 0.02 x 1 u
+xsu0 a1 b0 a0 VTOP sg13_hv_pmos w=67.9u l=0.45u ng=4 m=3 ; W/L 151: 0.0067 x 1 u
 * RA0 = 118 u = 3 x 32 + 16 + 4 + 2
 xra1 a0 ra1 GND gdr_gain_u32
 xra2 ra1 ra2 GND gdr_gain_u32
@@ -126,17 +127,17 @@ xrb6 rb5 rb6 GND gdr_gain_u4
 xrb7 rb6 c0 GND gdr_gain_u2
 * NMOS at 0-0.45 V with gate at VIN: Ron*W/L ~3.3 kOhm at tt 27 C, 3.3 V.
 xrl0 c0 c1 GND gdr_gain_u1
-xsl0 c0 b0 c1 GND sg13_hv_nmos w=11.1u l=0.45u     ; W/L 24.6: 0.02 x 1 u
+xsl0 c0 b0 c1 GND sg13_hv_nmos w=11.1u l=0.45u m=3       ; W/L 24.6: 0.0067 x 1 u
 xrl1 c1 c2 GND gdr_gain_u2
-xsl1 c1 b1 c2 GND sg13_hv_nmos w=5.53u l=0.45u     ; W/L 12.3: 0.02 x 2 u
+xsl1 c1 b1 c2 GND sg13_hv_nmos w=5.53u l=0.45u m=3       ; W/L 12.3: 0.0067 x 2 u
 xrl2 c2 c3 GND gdr_gain_u4
-xsl2 c2 b2 c3 GND sg13_hv_nmos w=2.77u l=0.45u     ; W/L 6.15: 0.02 x 4 u
+xsl2 c2 b2 c3 GND sg13_hv_nmos w=2.77u l=0.45u m=3       ; W/L 6.15: 0.0067 x 4 u
 xrl3 c3 c4 GND gdr_gain_u8
-xsl3 c3 b3 c4 GND sg13_hv_nmos w=1.38u l=0.45u     ; W/L 3.07: 0.02 x 8 u
+xsl3 c3 b3 c4 GND sg13_hv_nmos w=1.38u l=0.45u m=3       ; W/L 3.07: 0.0067 x 8 u
 xrl4 c4 c5 GND gdr_gain_u16
-xsl4 c4 b4 c5 GND sg13_hv_nmos w=0.69u l=0.45u     ; W/L 1.54: 0.02 x 16 u
+xsl4 c4 b4 c5 GND sg13_hv_nmos w=0.69u l=0.45u m=3       ; W/L 1.54: 0.0067 x 16 u
 xrl5 c5 GND GND gdr_gain_u32
-xsl5 c5 b5 GND GND sg13_hv_nmos w=0.5u l=0.65u     ; W/L 0.77: 0.02 x 32 u
+xsl5 c5 b5 GND GND sg13_hv_nmos w=0.5u l=0.65u m=3       ; W/L 0.77: 0.0067 x 32 u
 
 * ---- VSREF hold and soft start ----------------------------------------------------------
 xirp rdyb RDY VIN VIN sg13_hv_pmos w=1u l=0.45u     ; RDY inverter

@@ -76,7 +76,7 @@ class Segments:
 
 # The design's trim string, as drawn in ip/gdr_gain.spice (RA0 = 118 u, RB0 = 150 u,
 # switches at 2% of their segments).  Change both together.
-DESIGN = Segments(ra0=118.0, rb0=150.0, eps=0.02)
+DESIGN = Segments(ra0=118.0, rb0=150.0, eps=0.0067)
 
 
 def as_segments(seg) -> Segments:

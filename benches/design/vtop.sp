@@ -72,7 +72,7 @@ foreach t -40 -25 -10 5 20 35 50 65 80 95 110 125 27
   let const.vo = v(vout)
   let const.vt = v(xdut.xgain.vtop)
   let const.vf = v(xdut.fb)
-  if const.vr < 0.8 | const.vr > 1.0 | const.vo < 0.85 | const.vo > 1.55
+  if const.vr < 0.7 | const.vr > 1.1 | const.vo < 0.85 | const.vo > 1.55
     echo "dead state at $t C: VREF = $&const.vr V, VOUT = $&const.vo V; no figure printed"
     quit 1
   end
