@@ -53,6 +53,74 @@ def nodeset_include(cfg: dict) -> str:
     return f".include {path}"
 
 
+# Nets that sources hold: no .nodeset for them.
+HELD = re.compile(r"^(vin|vsrc|il|t[0-5]s?)$")
+# The supply ramp that a nodeset is taken from: 0 to the supply in 10 us, 120 us in all,
+# only the last 0.1 us kept.
+RAMP_VIN = "pwl(0 0 10u {vdd})"
+RAMP_TRAN = "tran 20n 120u 119.9u 20n"
+
+
+def last_point(raw: Path) -> dict[str, float]:
+    """The last time point of an ngspice ASCII raw file, as {vector name: value}."""
+    lines = raw.read_text().splitlines()
+    try:
+        first, values_at = lines.index("Variables:"), lines.index("Values:")
+    except ValueError:
+        raise BenchError(f"{raw.name}: not an ngspice ASCII raw file") from None
+    names = [line.split()[1] for line in lines[first + 1:values_at]]
+    points, current = [], []
+    for line in lines[values_at + 1:]:
+        parts = line.split()
+        if not parts:
+            continue
+        if len(parts) == 2:  # "index<tab>time": a new time point
+            if current:
+                points.append(current)
+            current = [float(parts[1])]
+        else:
+            current.append(float(parts[0]))
+    points.append(current)
+    if len(points[-1]) != len(names):
+        raise BenchError(f"{raw.name} is cut short ({len(points[-1])} of {len(names)} values)")
+    return dict(zip(names, points[-1]))
+
+
+def nodeset_lines(point: dict[str, float]) -> list[str]:
+    """.nodeset lines for every net of a solved point but those that sources hold."""
+    lines = []
+    for name, value in point.items():
+        m = re.match(r"^v\((.*)\)$", name)
+        if not m:
+            continue
+        net = m.group(1)
+        if "#" in net or net.startswith("n.") or HELD.match(net):
+            continue
+        lines.append(f".nodeset v({net})={value:.6e}")
+    return lines
+
+
+def live_nodeset(cfg: dict, code: int, iload_ma: str, temp: float) -> str:
+    """Solve this run's own circuit (same corner, same mismatch draw) by a supply-ramp
+    transient at the given code, load and temperature, and return the .include of a nodeset
+    of its last point.  A transient reaches the live state where an operating point from a
+    nominal nodeset may not: in mismatch samples at ss the output lies 55 mV from the
+    nominal one, and Newton, gmin and source stepping all failed (design-notes.md)."""
+    body = (
+        circuit(code, iload_ma, vin=RAMP_VIN)
+        + f".control\noption temp={temp}\n{RAMP_TRAN}\nset filetype=ascii\nwrite live.raw\n.endc\n"
+    )
+    run("live", body, cfg)
+    point = last_point(cfg["dir"] / "live.raw")
+    (cfg["dir"] / "live.raw").unlink()
+    check_live(point.get("v(xdut.vref)", float("nan")), point.get("v(vout)", float("nan")),
+               "the supply ramp that gives the nodeset")
+    path = cfg["dir"] / "live_nodeset.inc"
+    path.write_text(f"* Last point of live.sp (code {code}, {iload_ma} mA, {temp} C)\n"
+                    + "\n".join(nodeset_lines(point)) + "\n")
+    return f".include {path}"
+
+
 _ERROR = re.compile(
     r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
     r"no such (vector|command)|unable to open|undefined parameter|too (few|many) parameters",

@@ -22,7 +22,6 @@ nets: `make nodeset`.
 from __future__ import annotations
 
 import os
-import re
 import subprocess
 import sys
 import tempfile
@@ -31,9 +30,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from common import NODESET, circuit  # noqa: E402
+from common import RAMP_TRAN, RAMP_VIN, BenchError, circuit, last_point, nodeset_lines  # noqa: E402
 
-HELD = re.compile(r"^(vin|vsrc|il|t[0-5]s?)$")
 # corner: (MOS and diode section, resistor/capacitor/HBT section, supply, .if condition)
 CORNERS = {
     "tt": ("tt", "typ", 3.3, ".else"),
@@ -43,38 +41,15 @@ CORNERS = {
 
 
 def header(models: Path, mos: str, rc: str) -> str:
-    rc_tt = "typ" if rc == "typ" else rc
     return "\n".join([
         f".lib {models / 'cornerMOSlv.lib'} mos_{mos}",
         f".lib {models / 'cornerMOShv.lib'} mos_{mos}",
-        f".lib {models / 'cornerRES.lib'} res_{rc_tt}",
-        f".lib {models / 'cornerCAP.lib'} cap_{rc_tt}",
-        f".lib {models / 'cornerHBT.lib'} hbt_{rc_tt}",
+        f".lib {models / 'cornerRES.lib'} res_{rc}",
+        f".lib {models / 'cornerCAP.lib'} cap_{rc}",
+        f".lib {models / 'cornerHBT.lib'} hbt_{rc}",
         f".lib {models / 'cornerDIO.lib'} dio_{mos}",
         f".include {models / 'sg13g2_bondpad.lib'}",
     ])
-
-
-def last_point(raw: Path) -> dict[str, float]:
-    """The last time point of an ngspice ASCII raw file, as {vector name: value}."""
-    lines = raw.read_text().splitlines()
-    first, values = lines.index("Variables:"), lines.index("Values:")
-    names = [line.split()[1] for line in lines[first + 1:values]]
-    points, current = [], []
-    for line in lines[values + 1:]:
-        parts = line.split()
-        if not parts:
-            continue
-        if len(parts) == 2:  # "index<tab>time": a new time point
-            if current:
-                points.append(current)
-            current = [float(parts[1])]
-        else:
-            current.append(float(parts[0]))
-    points.append(current)
-    if not points or len(points[-1]) != len(names):
-        sys.exit(f"nodeset: {raw.name} is cut short ({len(points[-1])} of {len(names)} values)")
-    return dict(zip(names, points[-1]))
 
 
 def solve(kit: Path, corner: str) -> list[str]:
@@ -87,9 +62,9 @@ def solve(kit: Path, corner: str) -> list[str]:
         deck = run / "nodeset.sp"
         deck.write_text(
             f"* Geodrop nodeset generator, {corner}\n{header(kit / 'models', mos, rc)}\n"
-            f".option method=gear reltol=1e-4 rshunt=1e12\n.temp 27\n.param vdd={vdd}\n"
-            f"{cells}\n{circuit(32, 'dc 1', vin='pwl(0 0 10u {vdd})')}"
-            ".control\ntran 20n 120u 119.9u 20n\nset filetype=ascii\nwrite last.raw\n.endc\n.end\n"
+            f".option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12\n.temp 27\n.param vdd={vdd}\n"
+            f"{cells}\n{circuit(32, 'dc 1', vin=RAMP_VIN)}"
+            f".control\n{RAMP_TRAN}\nset filetype=ascii\nwrite last.raw\n.endc\n.end\n"
         )
         env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, env=env,
@@ -97,19 +72,14 @@ def solve(kit: Path, corner: str) -> list[str]:
         raw = run / "last.raw"
         if done.returncode != 0 or not raw.exists() or "aborted" in done.stdout:
             sys.exit(f"nodeset: ngspice failed at {corner} (exit {done.returncode})\n{done.stdout[-2000:]}")
-        point = last_point(raw)
+        try:
+            point = last_point(raw)
+        except BenchError as error:
+            sys.exit(f"nodeset: {error}")
     vout, vref = point.get("v(vout)"), point.get("v(xdut.vref)")
     if vout is None or vref is None or not (1.08 < vout < 1.32 and 0.8 < vref < 1.0):
         sys.exit(f"nodeset: the {corner} solution is not live: VOUT {vout}, VREF {vref}")
-    lines = []
-    for name, value in point.items():
-        m = re.match(r"^v\((.*)\)$", name)
-        if not m:
-            continue
-        net = m.group(1)
-        if "#" in net or net.startswith("n.") or HELD.match(net):
-            continue
-        lines.append(f".nodeset v({net})={value:.6e}")
+    lines = nodeset_lines(point)
     print(f"nodeset: {corner}: {len(lines)} nets, VOUT {vout:.5f} V, VREF {vref:.5f} V")
     return lines
 

@@ -15,7 +15,7 @@ from __future__ import annotations
 
 import numpy as np
 
-from common import nodeset_include, circuit, check_live, main_guard, run, settings, BenchError
+from common import circuit, check_live, main_guard, run, settings, BenchError
 from model import measure
 from trim import ILOAD, trim_and_check
 
@@ -27,7 +27,7 @@ def main() -> None:
     cfg = settings()
     vmid, code, vcode, _ = trim_and_check(cfg)
     control = "\n".join(f"dc temp {span}\nwrdata tempco_{name}.txt {PROBES}" for name, span, _ in SWEEPS)
-    run("tempco", f"{circuit(code, ILOAD)}\n{nodeset_include(cfg)}\n.control\n{control}\n.endc\n", cfg)
+    run("tempco", f"{circuit(code, ILOAD)}\n{cfg['nodeset']}\n.control\n{control}\n.endc\n", cfg)
     temps, rows = [], []
     for name, _, count in SWEEPS:
         t, y = measure.read_wrdata(cfg["dir"] / f"tempco_{name}.txt", 6)

@@ -1,5 +1,7 @@
 """trim bench (command): the production trim at 27 C, 3.3 V, 1 mA, on the whole regulator.
 
+0. A supply ramp at mid code (same corner and draw) gives the nodeset that every operating
+   point below starts from (common.live_nodeset).
 1. Run A: the output at mid code 32 (Vmid); at a nominal run (no mismatch seed) also the
    output at all 64 codes, for the spans, the largest step and the mean step (LSB).
 2. The production trim procedure (model/trim.py) picks the code from Vmid alone.
@@ -13,7 +15,7 @@ step_max_mv, lsb_mv, and monotonic (1 or 0).
 
 from __future__ import annotations
 
-from common import (nodeset_include, alter_code, check_live, circuit, main_guard, op_lines, run,
+from common import (live_nodeset, alter_code, check_live, circuit, main_guard, op_lines, run,
                     settings, values, BenchError)
 from model import measure
 from model.trim import MID_CODE, TARGET_V, trim
@@ -30,7 +32,7 @@ def deck(cfg: dict, codes: list[int]) -> str:
             lines.append(alter_code(code))
         lines.append(op_lines(f"c{code}", TEMP))
     control = "\n".join(lines)
-    return f"{circuit(codes[0], ILOAD)}\n{nodeset_include(cfg)}\n.control\n{control}\n.endc\n"
+    return f"{circuit(codes[0], ILOAD)}\n{cfg['nodeset']}\n.control\n{control}\n.endc\n"
 
 
 def measure_codes(cfg: dict, name: str, codes: list[int]) -> dict[int, dict[str, float]]:
@@ -51,6 +53,8 @@ def trim_and_check(cfg: dict, all_codes: bool = False) -> tuple[float, int, floa
 
     all_codes adds the other 63 codes to run A (the trim bench's nominal runs)."""
     sweep = [MID_CODE] + ([c for c in range(64) if c != MID_CODE] if all_codes else [])
+    # every operating point starts from this draw's own solution at mid code (a supply ramp)
+    cfg["nodeset"] = live_nodeset(cfg, MID_CODE, ILOAD, TEMP)
     a = measure_codes(cfg, "trim_a", sweep)
     vmid = a[MID_CODE]["vout"]
     result = trim(vmid)

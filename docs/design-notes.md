@@ -42,6 +42,14 @@ corners.
 device's output pole is highest. Attempt 1 (first cut): EA bias fixed by IBE, Cc 3 pF: 2.05
 MHz worst. No second attempt yet; the row stands in signoff/pending.
 
+**The MSB step of the trim was 8% larger than the others.** At ff_hot the 31->32 step was
+7.03 mV against the 7 mV limit (others 6.41 to 6.57 mV; 6.93 mV at tt, 7.00 mV at ss_cold;
+trim bench, first whole run). Cause: the switches' on-resistance, 2% of the segment each
+shorts, is not exactly proportional to the segment along the string (gate drive and body
+effect differ from the top of the string to its foot), and at 31->32 every switch changes.
+Fix (attempt 1): every switch three times wider (m=3, on-resistance 0.67% of its segment),
+eps = 0.0067 in model/trim.py.
+
 ## Benches
 
 **The live VOUT window was too narrow for the trim's extreme codes.** The trim bench
