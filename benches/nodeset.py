@@ -62,7 +62,7 @@ def solve(kit: Path, corner: str) -> list[str]:
         deck = run / "nodeset.sp"
         deck.write_text(
             f"* Geodrop nodeset generator, {corner}\n{header(kit / 'models', mos, rc)}\n"
-            f".option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12\n.temp 27\n.param vdd={vdd}\n"
+            f".option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 trtol=1 itl4=100 rshunt=1e12\n.temp 27\n.param vdd={vdd}\n"
             f"{cells}\n{circuit(32, 'dc 1', vin=RAMP_VIN)}"
             f".control\n{RAMP_TRAN}\nset filetype=ascii\nwrite last.raw\n.endc\n.end\n"
         )

@@ -15,7 +15,7 @@ Geodrop vtop: VTOP, VREF, FB and VOUT of the whole regulator at mid code 32 over
 .lib cornerHBT.lib hbt_typ
 .lib cornerDIO.lib dio_tt
 .include sg13g2_bondpad.lib
-.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12
+.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 trtol=1 itl4=100 rshunt=1e12
 .include ../../ip/gdr_ref.spice
 .include ../../ip/gdr_bias.spice
 .include ../../ip/gdr_gain.spice

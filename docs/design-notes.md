@@ -96,11 +96,17 @@ compliance (tanh(V/50 mV)), ideal to 1e-20 at 1.2 V.
 
 **Supply-ramp transients stalled ('timestep too small', node vin).** iq and the 10 us
 start-up ramp stopped at VIN of about 0.9 V (startup, -40 C) or after the ramp (iq, 27 C).
-Two changes, each tried alone first: a 1 nF capacitor at the VIN pin (the input's
-decoupling, behind the 1 Ohm source) made iq finish; the start-up ramp at -40 C needed in
-addition a largest time step of 20 ns instead of 50 ns (ramp/500). A larger source
-resistance (10 Ohm), a looser reltol, gmin 1e-10, trapezoidal integration and maxord 2 did
-not help.
+First changes, each tried alone: a 1 nF capacitor at the VIN pin (the input's decoupling,
+behind the 1 Ohm source) made iq finish; the start-up ramp at -40 C needed in addition a
+largest time step of 20 ns instead of 50 ns (ramp/500). A larger source resistance
+(10 Ohm), gmin 1e-10 or 1e-15, trapezoidal integration and maxord 2 did not help. The
+stalls came back in the next whole runs at other corners and samples (ff_hot at -40 C, a tt
+sample, the 10 ms ramp), and which case passed moved with every small change: the step
+control was marginal, not one circuit state. Fix: abstol 1e-10 A and vntol 10 uV (from
+1e-12 A and 1 uV; the smallest bias currents of the design are 8 nA), and trtol 1 (from 7:
+the truncation-error estimate holds the step smaller before a fast change instead of
+rejecting it after) with itl4 100; on the three failing cases, trtol 1 with itl4 100 passed
+all three, itl4 100 alone none, and the 10 us start-up at tt took no longer.
 
 **Separate operating points of lineload failed at -40 C.** Of the nine `op` runs, two did
 not converge at -40 C. Fix: one nested DC sweep, each point starting from the last, 105
