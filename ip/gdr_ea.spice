@@ -59,16 +59,11 @@ xm8 NBN DP GND GND sg13_hv_nmos w=12u l=4u ng=1 m=1
 * ---- start-up hold and weak pull-up ----
 * RDY hold switch: RDY low -> G within 20 mV of VIN against the EA's full 8 uA sink (sees full VIN on its gate)
 xms G RDY VIN VIN sg13_hv_pmos w=4u l=0.5u ng=1 m=1
-* Weak always-on pull-up: 8 x (0.3u/150u) grounded-gate PMOS in series = 4000 squares, ~50 MOhm near VIN,
-*   8-25 nA: pulls G to VIN with no bias, high enough not to load the EA output (gain > 53 dB)
-xmu1 G GND PU1 VIN sg13_hv_pmos w=0.3u l=150u ng=1 m=1
-xmu2 PU1 GND PU2 VIN sg13_hv_pmos w=0.3u l=150u ng=1 m=1
-xmu3 PU2 GND PU3 VIN sg13_hv_pmos w=0.3u l=150u ng=1 m=1
-xmu4 PU3 GND PU4 VIN sg13_hv_pmos w=0.3u l=150u ng=1 m=1
-xmu5 PU4 GND PU5 VIN sg13_hv_pmos w=0.3u l=150u ng=1 m=1
-xmu6 PU5 GND PU6 VIN sg13_hv_pmos w=0.3u l=150u ng=1 m=1
-xmu7 PU6 GND PU7 VIN sg13_hv_pmos w=0.3u l=150u ng=1 m=1
-xmu8 PU7 GND VIN VIN sg13_hv_pmos w=0.3u l=150u ng=1 m=1
+* Weak always-on pull-up: one 0.3u/1200u grounded-gate PMOS = 4000 squares, ~50 MOhm near VIN,
+*   8-25 nA: pulls G to VIN with no bias, high enough not to load the EA output (gain > 53 dB).
+*   One long gate, not a stack of 8 x 150u: a stack's inner nodes float once a device turns
+*   off, and in the start-up transient one was driven to -10 V and stalled the simulation.
+xmu1 G GND VIN VIN sg13_hv_pmos w=0.3u l=1200u ng=1 m=1
 * ---- compensation node ----
 * Direct Miller: CX = G through a 0.2 kOhm rhigh link (4u x 0.5u); in series with Rz of gdr_pass
 xrl G CX GND rhigh w=4u l=0.5u b=0 m=1

@@ -29,7 +29,7 @@
 *
 * Supply rejection: NMOS mirrors cascoded (gate VB, always-on bias), PMOS copy
 *   cascoded with matched VSD (MRc/MP3c).  Start-up: SU is pulled up by a weak
-*   always-on PMOS chain and pulled down by a cascoded core copy (MN5); while the
+*   always-on long PMOS and pulled down by a cascoded core copy (MN5); while the
 *   core is below ~10 % of its current, MS pulls X low and forces current.
 *
 .subckt gdr_ref VIN GND VREF IREF
@@ -91,27 +91,24 @@ xrx_12 rx_11 GND  GND rhigh w=1u l=124u b=0 m=1
 xcref VREF GND cap_cmim w=20u l=20u
 
 * ---- cascode bias VB (always on, independent of the core state) ----
-* 4 x 0.3u/100u PMOS in series, gate GND: ~70 nA weak pull-up (full VIN on gate ok: pull-up)
-xmpb1 pb_1 GND VIN  VIN sg13_hv_pmos w=0.3u l=100u ng=1 m=1
-xmpb2 pb_2 GND pb_1 VIN sg13_hv_pmos w=0.3u l=100u ng=1 m=1
-xmpb3 pb_3 GND pb_2 VIN sg13_hv_pmos w=0.3u l=100u ng=1 m=1
-xmpb4 VB   GND pb_3 VIN sg13_hv_pmos w=0.3u l=100u ng=1 m=1
+* one 0.3u/400u PMOS, gate GND: ~70 nA weak pull-up (full VIN on gate ok: pull-up). One long
+* gate, not a stack of 4 x 100u: a stack's inner nodes float once a device turns off, and in
+* the start-up transient they were driven to -5 V and stalled the simulation (design-notes.md)
+xmpb1 VB   GND VIN  VIN sg13_hv_pmos w=0.3u l=400u ng=1 m=1
 * MNB: long narrow diode, 0.5u/30u -> VB ~0.93 V, i.e. ~0.28 V VDS for the lower mirror devices
 xmnb  VB VB GND GND sg13_hv_nmos w=0.5u l=30u ng=1 m=1
 
 * ---- static start-up ----
-* SU pull-up: 6 x 0.3u/100u in series, gate GND: ~50 nA (= ~10 % of the core current)
-xmpu1 pu_1 GND VIN  VIN sg13_hv_pmos w=0.3u l=100u ng=1 m=1
-xmpu2 pu_2 GND pu_1 VIN sg13_hv_pmos w=0.3u l=100u ng=1 m=1
-xmpu3 pu_3 GND pu_2 VIN sg13_hv_pmos w=0.3u l=100u ng=1 m=1
-xmpu4 pu_4 GND pu_3 VIN sg13_hv_pmos w=0.3u l=100u ng=1 m=1
-xmpu5 pu_5 GND pu_4 VIN sg13_hv_pmos w=0.3u l=100u ng=1 m=1
-xmpu6 SU   GND pu_5 VIN sg13_hv_pmos w=0.3u l=100u ng=1 m=1
+* SU pull-up: one 0.3u/600u PMOS, gate GND: ~50 nA (= ~10 % of the core current); one long
+* gate for the same reason as xmpb1
+xmpu1 SU   GND VIN  VIN sg13_hv_pmos w=0.3u l=600u ng=1 m=1
 * MN5: 1:1 cascoded core copy; overpowers the pull-up once I > ~10 %, then SU ~ 0
 xmn5a SUM N1 GND GND sg13_hv_nmos w=12u l=10u ng=1 m=1
 xmn5b SU  VB SUM GND sg13_hv_nmos w=10u l=2u  ng=1 m=1
-* MS: start-up device, pulls X low -> M2 conducts -> current in R1; 1u/10u: long to limit
-*     the start-up kick (VREF overshoot); leakage at VGS~0 is pA (<< 1 % of 0.5 uA)
-xms   X SU GND GND sg13_hv_nmos w=1u l=10u ng=1 m=1
+* MS: start-up device, pulls X low -> M2 conducts -> current in R1; 0.3u/40u: about 3 uA at
+*     full gate drive, a few times the core current, so the kick cannot drive VREF far past
+*     its value before MN5 pulls SU down (1u/10u sent VREF to 3 V and VOUT to 1.41 V in the
+*     start-up bench); leakage at VGS ~ 0 is pA (<< 1 % of 0.5 uA)
+xms   X SU GND GND sg13_hv_nmos w=0.3u l=40u ng=1 m=1
 
 .ends gdr_ref

@@ -31,6 +31,23 @@ Miller right-half-plane zero.
 the folded cascode's output current to cut its gain. Fix: 8 x 0.3u/150u grounded-gate PMOS in
 series (about 50 MOhm, 8 to 25 nA), which keeps the amplifier's gain above 53 dB at ff, 125 C.
 
+**The weak pull-ups' stacks had floating inner nodes.** The always-on pull-ups (gdr_ref's VB
+and SU pull-ups, 4 x and 6 x 0.3u/100u; gdr_ea's pull-up on G, 8 x 0.3u/150u) were stacks of
+grounded-gate PMOS. Once the lower end of a stack is pulled down fast (SU when the core
+starts, G when RDY releases it), the lower device turns off and its inner node floats: in
+the iq transient at tt it stood at -5 V (gdr_ref) and -10.6 V (gdr_ea) and recovered so
+steeply that the step control stalled ('trouble with node vin', the node with the largest
+conductance), at a different corner and sample in every whole run. Fix: each stack is one
+device of the same total length (0.3u/400u, /600u, /1200u); the operating point is unchanged
+(iq 33.57 uA either way) and the transients at tt, ss_cold and ff_hot ran.
+
+**The start-up kick sent VREF to 3 V.** With the SU pull-up as one long device, SU carries
+the device's channel capacitance and falls more slowly once the core runs, and the 1u/10u
+start-up device MS (about 36 uA at full gate drive, 70 times the core current) drove VREF to
+3.07 V; RDY rose during that kick, VTOP followed to 2.98 V and VOUT peaked at 1.41 V at
+tt, 125 C (1.45 V at ff_hot; startup bench). Fix: MS 0.3u/40u (about 3 uA): VREF peaks at
+0.965 V, VOUT at 1.198 V, reaching 1.14 V at 24.7 us (tt, 125 C); 0.3u/100u gave 28 us.
+
 **RDY rose before VREF was valid.** gdr_bias raises RDY at VIN of about 0.9 to 1.3 V, when
 IREF passes half its final value, before VREF has settled. It is harmless so far: the
 soft start of VSREF (5.4 pF against the tap) keeps the output from overshooting, and
