@@ -38,7 +38,44 @@ first cut: all five blocks are hand-written SPICE, no block is drawn yet.
 
 ## Results
 
-RESULTS-TABLE
+Every figure below is from the schematic (transistors, no layout yet), worst over the corners
+tt, ss_cold and ff_hot (and over the mismatch samples for the `_mismatch` rows), from the
+whole run `signoff run signoff/geodrop.toml` of 2026-12-25 at commit 329daf1 (15.0 min on 8
+cores; `signoff` 1.6c). That run ended SIGNOFF FAIL: it ran before `signoff/pending` was
+written, and the rows it failed (the four marked missed below) are now listed there with
+these figures. 'own' rows are the project's,
+for the design review's findings (R3, R6, R8); stretch rows are printed and gate nothing.
+
+| row | what | limit | figure (schematic) | worst at | status |
+|---|---|---|---|---|---|
+| `regulates_typical` | output at mid code, 1 mA, 27 C, 3.3 V, tt | 1.17 to 1.23 V | 1.2012 V | tt | met |
+| `trim_reach` | untrimmed output at mid code | 1.08 to 1.32 V | 1.2235 V | ss_cold | met |
+| `trimmed_accuracy` | after the trim, abs(output - 1.200 V) | <= 8 mV | 3.41 mV | ss_cold | met |
+| `trimmed_accuracy_mismatch` | the same, 30 mismatch samples a corner | <= 8 mV | 4.16 mV | ff_hot sample 15 | met |
+| `trim_span_down` | trim reach below the mid-code output | >= 180 mV | 209.7 mV | ff_hot | met |
+| `trim_span_up` | trim reach above the mid-code output | >= 180 mV | 203.2 mV | ff_hot | met |
+| `trim_step` | largest step between adjacent codes | <= 7 mV | 6.83 mV | ss_cold | met |
+| `temp_window` | trimmed output peak-to-peak, -40 to 125 C | <= 30 mV | 37.9 mV (tt 3.65 mV) | ff_hot | missed (pending) |
+| `temp_window_mismatch` | the same, 30 mismatch samples a corner | <= 30 mV | 56.0 mV (tt 23.2 mV) | ff_hot sample 12 | missed (pending) |
+| `temp_window_stretch` | stretch: the same | <= 15 mV | 37.9 mV | ff_hot | missed (stretch) |
+| `line_load` | output move over 2.7 to 3.6 V and 0.1 to 5 mA | <= 15 mV | 1.64 mV | ff_hot, 125 C | met |
+| `undershoot` | drop for a 0.5 to 5 mA step, 1 us edge | <= 150 mV | 84.6 mV | ss_cold, 125 C | met |
+| `quiescent_current` | input current less load, 0.1 mA | <= 60 uA | 33.6 uA | tt | met |
+| `phase_margin` | regulator loop, 0.1 and 5 mA | >= 45 deg | 45.4 deg | ff_hot, 0.1 mA, 125 C | met |
+| `gain_stage_phase_margin` | gain-stage loop | >= 45 deg | 45.8 deg | ff_hot, -40 C | met |
+| `startup_time` | reaches 1.14 V after a 10 us ramp | <= 50 us | 36.8 us | ss_cold, -40 C | met |
+| `startup_peak` | peak during that start-up | <= 1.32 V | 1.2247 V | ff_hot, 125 C | met |
+| `reference_startup` | reference within 2% of final | <= 40 us | 26.6 us | ss_cold, -40 C | met |
+| `model_agreement` | model against transistors | <= 3 mV | not measured |  | missed (pending: no model bench) |
+| `output_noise` | stretch: 10 Hz to 100 kHz rms, 1 mA | <= 200 uV | 557 uV | tt | missed (stretch) |
+| `startup_slow_ramp` | own (R6): 10 ms ramp, reach 1.14 V | <= 10050 us | 8095 us | ss_cold, 125 C | met |
+| `startup_slow_peak` | own (R6): peak during the 10 ms ramp | <= 1.32 V | 1.2296 V | ff_hot, 125 C | met |
+| `reference_leaves_dead_state` | own (R6): VREF 200 us after a dead-state nodeset | 0.7 to 1.1 V | 0.968 V | ss_cold | met |
+| `release_overshoot` | own: 5 to 0.5 mA release, peak | <= 1.32 V | 1.3123 V | ss_cold, 125 C | met |
+| `loop_unity_gain` | own (R8): loop unity-gain frequency | 1.35 to 1.8 MHz | 1.10 to 2.70 MHz | ff_hot, 5 mA, -40 C | missed (pending) |
+| `trim_lsb` | own (R3): mean trim step | 5.81 to 7 mV | 6.68 mV | ss_cold | met |
+| `vtop_spread` | own (R3, R7): VTOP at mid code | 2.10 to 2.28 V | 2.2263 V | ss_cold | met |
+| `trim_monotonic` | own (R3): output rises with every code | 1 | 1 | all | met |
 
 ## Commands
 
@@ -76,7 +113,10 @@ run gives VTOP 2.181 / 2.185 / 2.178 V and VREF 0.932 / 0.900 / 0.839 V at -40 /
 7 mV. The first tempco figure at typical, from the tempco bench's production trim, was
 13.75 mV (`signoff sim signoff/geodrop.toml tempco --corner tt`, reference MR width
 2.0 um); with the reference's TC set to the divider's balance (MR width 2.14 um) it is
-3.43 mV, 21.9 mV worst of 30 mismatch samples.
+3.43 mV, 21.9 mV worst of 30 mismatch samples. In the whole run named under Results (commit
+329daf1) the tempco bench gives 3.65 mV at tt, 23.2 mV worst of the 30 tt mismatch samples,
+and 37.9 mV at ff_hot and 23.9 mV at ss_cold: the divider's balance is set at tt only
+(`docs/design-notes.md`).
 
 ## Documents
 
