@@ -54,10 +54,41 @@ soft start of VSREF (5.4 pF against the tap) keeps the output from overshooting,
 startup_peak is met at tt (1.2074 V worst, 125 C). Left as it is; watched at the slow and fast
 corners.
 
-**Unity-gain frequency above its window at 5 mA.** loop.ugf_mhz is 1.39 to 2.05 MHz at tt
-(window 1.35 to 1.8 MHz, the project's own row for R8), high at 5 mA and -40 C, where the pass
-device's output pole is highest. Attempt 1 (first cut): EA bias fixed by IBE, Cc 3 pF: 2.05
-MHz worst. No second attempt yet; the row stands in signoff/pending.
+**Unity-gain frequency outside its window at every corner.** loop.ugf_mhz was 1.39 to
+2.05 MHz at tt in the first bench runs (window 1.35 to 1.8 MHz, the project's own row for
+R8). Attempt 1 (first cut): EA bias fixed by IBE, Cc 3 pF, then the compensation of the
+circuit now (Cc 4 pF with Rz 5.8 kOhm). The whole run at commit 329daf1 gives 1.10 to
+2.70 MHz, 11 of 18 cases outside: tt 1.34 to 2.04 MHz, ss_cold 1.10 to 1.62 MHz, ff_hot
+1.68 to 2.70 MHz (highest at 5 mA, -40 C; lowest at 0.1 mA, 125 C). Cause, read from those
+figures and the design: IREF is VSG(MR)/R1, so it follows 1/R of the rhigh resistor
+(sheet resistance about +/-25% from bcs to wcs) and IBE with it; Cc, a cap_cmim, moves
+about +/-10% in the same direction as the resistor at each corner; gm/I of the weak-inversion
+input pair falls as 1/T while IREF rises only about 1800 ppm/K; and the output pole at
+light load (about 2.4 MHz at 0.1 mA) lowers the crossing by 1.15 to 1.38 times between 5
+and 0.1 mA, which alone nearly fills the window's 1.33 times. The phase margin is met
+everywhere (45.35 deg worst, ff_hot, 0.1 mA, 125 C) but thin. Fix, for the next piece of
+work: IBE shaped in gdr_bias as in the second reference paper (section II.1: a PTAT part
+and a subtraction that cancels the resistor's process spread) and a larger light-load
+gm of the pass device. Only one attempt is recorded; the row stands in signoff/pending.
+
+**The trimmed window over temperature missed at the slow and fast corners.** The tempco
+bench (production trim at 27 C, then -40 to 125 C) gives 3.65 mV at tt but 37.9 mV at
+ff_hot (code 32) and 23.9 mV at ss_cold (code 28), whole run at commit 329daf1; with
+mismatch, 23.2 mV worst of 30 samples at tt, 56.0 mV at ff_hot (23 of 30 samples above
+30 mV) and 47.1 mV at ss_cold (8 of 30 above). Attempt 1 (first cut): the reference's TC
+set to the divider's balance at tt by the width of MR (2.14 um; 2.0 um gave 13.75 mV at
+tt). Cause: at ff_hot the reference falls 69.8 mV from -40 to 125 C and VTOP moves 67.9 mV
+(`signoff sim signoff/geodrop.toml tempco --corner ff_hot --samples 0`, its vref_drift and
+vtop_window), so the divider no longer cancels it and VOUT rises with temperature (scratch
+sweep with the fs models at 3.3 V: 1.1864 V at -40 C, 1.2009 V at 20 C); at ss_cold the
+reference falls 107 mV, VTOP moves 45.8 mV and VOUT falls with temperature. Both the
+reference's slope (a + b|Vtp| with b set by R2/R1 and by MR's slope factor) and the
+divider's balance (the ZTC points of MP1 and MP2, set by |Vtp| and the mobility exponent)
+move with the process, and not by the same amount. The mismatch spread adds MR's and the
+divider's random offsets, MR not being laid out against MP1 and MP2. Fix, for the next
+piece of work: make the reference's slope and the divider's balance follow one device
+parameter (MR as a copy of MP2's unit, sized and matched to it), and see what spread
+remains. Only one attempt is recorded; both rows stand in signoff/pending.
 
 **The MSB step of the trim was 8% larger than the others.** At ff_hot the 31->32 step was
 7.03 mV against the 7 mV limit (others 6.41 to 6.57 mV; 6.93 mV at tt, 7.00 mV at ss_cold;
