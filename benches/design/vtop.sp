@@ -3,7 +3,7 @@ Geodrop vtop: VTOP, VREF, FB and VOUT of the whole regulator at mid code 32 over
 * at the pin), 100 pF cap_cmim and a 1 mA sink at VOUT, VSENSE tied at the load, trim pins
 * through 1 kOhm (T5 to VIN, T4..T0 to GND: code 32, the typical corner's trimmed code).
 * tt corner; operating points at -40..125 C in 15 C steps and at 27 C, each started from
-* benches/nodeset.inc.  Every point is checked live (VREF 0.80-1.00 V, VOUT 0.85-1.55 V)
+* benches/nodeset_tt.inc.  Every point is checked live (VREF 0.80-1.00 V, VOUT 0.85-1.55 V)
 * before any figure is printed; a dead one ends the run with exit code 1.
 * Prints "point TEMP VTOP VREF FB VOUT" for each temperature (for docs/plots/vtop.py), then
 * the figures at -40, 27 and 125 C and vout_pp_mv, VOUT's peak-to-peak over all points.
@@ -36,7 +36,7 @@ rt3 0 t3 1k
 rt2 0 t2 1k
 rt1 0 t1 1k
 rt0 0 t0 1k
-.include ../nodeset.inc
+.include ../nodeset_tt.inc
 .control
 set num_threads=1
 * Figures live in the const plot: create them there first (let const.NAME only updates an

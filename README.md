@@ -88,7 +88,11 @@ fixed-seed mismatch, and holds each figure to the specification's locked limits.
 last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed
 stands in `signoff/pending`, which lists every row and part not yet met or built, with its
 best figure and reason. `.ci/run` installs what it uses, runs `make test`, prints
-`signoff/pending`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+`signoff/pending`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. On a clean clone with an
+empty HOME, on 8 cores, it took 16 min (2026-12-25, commit 1639d5d; the `signoff run` part
+974 s) and ended `SIGNOFF OPEN`, with the same figures as the results table above. The
+mismatch runs of trim and tempco simulate only the mid and the computed code, which keeps
+CI near that time.
 
 Other targets: `make nodeset` (regenerates `benches/nodeset.inc`, the benches' starting
 point, after a change of any block's nets), `make ztc` and `make vtop` (the two design
@@ -99,17 +103,18 @@ benches and their plots; they need `python3 -m pip install matplotlib==3.10.1`).
 ![sg13_hv PMOS diode current against VSG at -40, 27 and 125 C](docs/plots/ztc.png)
 
 The divider's two PMOS sizes as diodes at -40, 27 and 125 C (`benches/design/ztc.sp`,
-generator `docs/plots/ztc.py`, typical models): the curves of each size cross at its ZTC
-point, 1.26 V for MP2's 10u/6u and 1.24 V for MP1's 2u/7.5u. At the typical operating
-point MP2 runs at VSG = 0.90 V, below its ZTC point, and MP1 at 1.29 V, above it, both at
-1.45 uA.
+generator `docs/plots/ztc.py`, typical models, the same `make plots` run as below): the
+curves of each size cross at its ZTC point, 1.26 V for MP2's 10u/6u and 1.24 V for MP1's
+2u/7.5u. At the typical operating point MP2 runs at VSG = 0.90 V, below its ZTC point, and
+MP1 at 1.29 V, above it, both at 1.45 uA.
 
 ![VOUT against temperature at the trimmed code](docs/plots/tempco.png)
 
 VOUT at the trimmed code (32 at typical) from -40 to 125 C, 3.3 V, 1 mA
-(`benches/design/vtop.sp`, generator `docs/plots/vtop.py`): 3.4 mV peak-to-peak. The same
+(`benches/design/vtop.sp`, generator `docs/plots/vtop.py`, run with `make plots` on
+2026-12-25 at the circuit of commit 329daf1): 3.65 mV peak-to-peak. The same
 run gives VTOP 2.181 / 2.185 / 2.178 V and VREF 0.932 / 0.900 / 0.839 V at -40 / 27 /
-125 C (`docs/plots/vtop.png`): the reference falls 92 mV and the divider holds VTOP within
+125 C (`docs/plots/vtop.png`): the reference falls 93 mV and the divider holds VTOP within
 7 mV. The first tempco figure at typical, from the tempco bench's production trim, was
 13.75 mV (`signoff sim signoff/geodrop.toml tempco --corner tt`, reference MR width
 2.0 um); with the reference's TC set to the divider's balance (MR width 2.14 um) it is
