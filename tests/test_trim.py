@@ -104,8 +104,9 @@ def test_vmid_that_needs_code(code):
     assert not res.clamped
 
 
-def test_known_numbers_placeholder_design():
-    # Vmid = 1.25 V with the placeholders: ideal R_below = 190.93 * 1.2 / 1.25 = 183.2928,
+def test_known_numbers_hand_worked_segments():
+    # Segment counts other than the design's (ra0 127, rb0 158, eps 0.03), worked by hand.
+    # Vmid = 1.25 V: ideal R_below = 190.93 * 1.2 / 1.25 = 183.2928,
     # code = (183.2928 - 159.89) / 0.97 = 24.13 -> 24; V(24) = 1.25 * 183.17 / 190.93
     seg = T.Segments(ra0=127.0, rb0=158.0, eps=0.03)
     res = T.trim(1.25, seg=seg)
