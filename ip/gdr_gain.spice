@@ -69,13 +69,14 @@ xmno dp X sl GND sg13_hv_nmos w=2u l=2u           ; X up -> more current -> VTOP
 xmnl sl IBG GND GND sg13_hv_nmos w=2.6u l=4u      ; current limit 1.3 uA (0.65 x IBG)
 xmpd dp dp VIN VIN sg13_hv_pmos w=2u l=2u         ; PMOS diode of the output mirror
 xmpo VTOP dp VIN VIN sg13_hv_pmos w=8u l=2u       ; 1:4 -> at most ~5.2 uA into VTOP,
-*                                                   1.5 x the divider plus string (~2.4 uA)
+*                                                   ~2 x the divider plus string (~2.4 uA)
 xcpt VTOP GND cparasitic c=50f                    ; estimated wire load (string and divider)
 
 * ---- compensated divider: MP1 above its zero-TC point, MP2 below it ------------------------
 * MP2: VSG = VREF ~0.9 V, Vov2 ~0.25 V (below the ZTC point, ~1.2 V); MP1 carries the same
 * ~1.45 uA at Vov1 ~0.6 V (above it); c = Vov1/Vov2 = sqrt(b2/b1) ~2.5, 1/beta ~3.5.
-* Each in its own n-well tied to its source. MP2 matches the reference's threshold device.
+* Each in its own n-well tied to its source. MP2 is not yet the same unit as the reference's
+* threshold device MR (3 x 2.14u/10u in gdr_ref); matching the two is left for the next cut.
 xmp1 FBO FBO VTOP VTOP sg13_hv_pmos w=2u l=7.5u   ; W/L 0.267 = (W/L of MP2)/6.25
 xmp2 GND GND FBO FBO sg13_hv_pmos w=10u l=6u      ; W/L 1.67, 60 um^2 for Vth matching
 xcpf FBO GND cparasitic c=10f                     ; estimated wire load

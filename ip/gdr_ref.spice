@@ -19,7 +19,8 @@
 * TC KNOB: wr = width of the MR unit (w of xmr, xmrc, xmp3, xmp3c; all four the
 *   same so the VREF copy stays 1:1), m=3, l=10u.  Wider = lower current density
 *   = further from the PMOS zero-TC point = more negative TC.
-*   Simulated (tt, 3.3 V, -40..125 C end-point slope, last Rx segment 110u):
+*   Simulated while the block was designed (its own scratch bench, not committed; tt, 3.3 V,
+*   -40..125 C end-point slope, last Rx segment 110u):
 *       wr=1.5u: -0.31 mV/K (VREF 0.947)   wr=2.0u: -0.51 mV/K (VREF 0.900)
 *       wr=2.5u: -0.64 mV/K (VREF 0.868)   wr=3.0u: -0.73 mV/K (VREF 0.844)
 *   i.e. about -0.33 mV/K per +1 um of wr around 2u; range -0.35..-0.65 mV/K is
@@ -51,7 +52,8 @@ xr1_12 r1_11 S     GND rhigh w=1u l=100u b=0 m=1
 
 * ---- PMOS core ----
 * MR: the Vth device; 3 x 2.14u/10u at 0.5 uA -> VSG ~0.89 V, TC ~-0.56 mV/K (TC KNOB wr):
-*     wr = 2.14u centres the output's temperature window at tt (tempco bench: 3.4 mV)
+*     wr = 2.14u centres the output's temperature window at tt only (tempco bench, whole run
+*     at commit 329daf1: 3.65 mV at tt, 37.9 mV at ff_hot, 23.9 mV at ss_cold)
 xmr   Y  S  VIN VIN sg13_hv_pmos w=2.14u l=10u ng=1 m=3
 * MRc: diode in the MR branch, same size as MP3c so MR and MP3 see equal VSD
 xmrc  X  X  Y   Y   sg13_hv_pmos w=2.14u l=10u ng=1 m=3

@@ -51,8 +51,9 @@ tt, 125 C (1.45 V at ff_hot; startup bench). Fix: MS 0.3u/40u (about 3 uA): VREF
 **RDY rose before VREF was valid.** gdr_bias raises RDY at VIN of about 0.9 to 1.3 V, when
 IREF passes half its final value, before VREF has settled. It is harmless so far: the
 soft start of VSREF (5.4 pF against the tap) keeps the output from overshooting, and
-startup_peak is met at tt (1.2074 V worst, 125 C). Left as it is; watched at the slow and fast
-corners.
+startup_peak is met: 1.2247 V worst over the three corners (ff_hot, 125 C) in the whole run
+at commit 329daf1,
+with 1.2296 V during the 10 ms ramp. Left as it is; RDY is not yet gated by VREF.
 
 **Unity-gain frequency outside its window at every corner.** loop.ugf_mhz was 1.39 to
 2.05 MHz at tt in the first bench runs (window 1.35 to 1.8 MHz, the project's own row for
