@@ -89,8 +89,8 @@ last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything 
 stands in `signoff/pending`, which lists every row and part not yet met or built, with its
 best figure and reason. `.ci/run` installs what it uses, runs `make test`, prints
 `signoff/pending`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. On a clean clone with an
-empty HOME, on 8 cores, it took 16 min (2026-12-25, commit 1639d5d; the `signoff run` part
-974 s) and ended `SIGNOFF OPEN`, with the same figures as the results table above. The
+empty HOME, on 8 cores, it took 15 min (2026-12-25, commit 61f484a; the `signoff run` part
+904 s; 16 min at commit 1639d5d) and ended `SIGNOFF OPEN`, with the same figures as the results table above. The
 mismatch runs of trim and tempco simulate only the mid and the computed code, which keeps
 CI near that time.
 
