@@ -31,9 +31,9 @@ from model.trim import code_bits  # noqa: E402
 # window holds every trim code of an untrimmed part that trim_reach allows (1.08 to 1.32 V
 # at mid code, +-0.2 V over the codes) and excludes the dead states (VOUT near 0 V, or G
 # pulled low so that VOUT follows VIN above 2.4 V).  The VREF window holds the reference
-# over the corners and temperatures (0.84 V at tt, 125 C; 1.00 V at ss, -40 C) and excludes
+# over the corners and temperatures (0.70 V at ff, 125 C; 0.90 V at ss, -40 C) and excludes
 # its zero-current state near 0 V.
-VREF_WINDOW = (0.70, 1.10)
+VREF_WINDOW = (0.55, 1.10)
 VOUT_WINDOW = (0.85, 1.55)
 
 # Nodes of a live operating point, to start the Newton iteration there.  The windows above,

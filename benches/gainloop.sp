@@ -38,7 +38,7 @@ let t0db = tdb[0]
 let t0re = real(t[0])
 meas ac ugf when tdb=0 fall=1
 meas ac phu find tph at=ugf
-if const.vr < 0.7 | const.vr > 1.1 | const.vo < 0.85 | const.vo > 1.55
+if const.vr < 0.55 | const.vr > 1.1 | const.vo < 0.85 | const.vo > 1.55
   echo "dead operating point: loop figures not printed"
 else
   echo "lf_gain_db = $&t0db"

@@ -29,7 +29,7 @@ let vr = 0
 meas tran isup avg i(vsrc) from=180u to=200u
 meas tran vo find v(vout) at=200u
 meas tran vr find v(xdut.vref) at=200u
-if vr < 0.7 | vr > 1.1 | vo < 0.85 | vo > 1.55 | isup = 0
+if vr < 0.55 | vr > 1.1 | vo < 0.85 | vo > 1.55 | isup = 0
   echo "dead state at 200 us: iq_ua not printed"
 else
   let iq_ua = (-isup - 0.1m)*1e6

@@ -30,7 +30,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from common import RAMP_TRAN, RAMP_VIN, BenchError, circuit, last_point, nodeset_lines  # noqa: E402
+from common import RAMP_TRAN, RAMP_VIN, VREF_WINDOW, BenchError, circuit, last_point, nodeset_lines  # noqa: E402
 
 # corner: (MOS and diode section, resistor/capacitor/HBT section, supply, .if condition)
 CORNERS = {
@@ -77,7 +77,7 @@ def solve(kit: Path, corner: str) -> list[str]:
         except BenchError as error:
             sys.exit(f"nodeset: {error}")
     vout, vref = point.get("v(vout)"), point.get("v(xdut.vref)")
-    if vout is None or vref is None or not (1.08 < vout < 1.32 and 0.8 < vref < 1.0):
+    if vout is None or vref is None or not (1.08 < vout < 1.32 and VREF_WINDOW[0] < vref < VREF_WINDOW[1]):
         sys.exit(f"nodeset: the {corner} solution is not live: VOUT {vout}, VREF {vref}")
     lines = nodeset_lines(point)
     print(f"nodeset: {corner}: {len(lines)} nets, VOUT {vout:.5f} V, VREF {vref:.5f} V")

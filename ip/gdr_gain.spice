@@ -10,8 +10,8 @@
 *   RDY  : VIN/GND logic; low holds VSREF at GND, high releases it (soft start)
 *
 * Trim string, in rhigh units u (w=1.6u l=7.5u, about 6.8 kOhm, 12 um^2 each):
-*   GND - lower trim segments (2^k u, NMOS switch each) - RB0 = 150 u - VSREF tap
-*       - RA0 = 118 u - upper trim segments (2^k u, PMOS switch each) - VTOP
+*   GND - lower trim segments (2^k u, NMOS switch each) - RB0 = 156 u - VSREF tap
+*       - RA0 = 78 u - upper trim segments (2^k u, PMOS switch each) - VTOP
 * Bit k = 1 shorts the upper 2^k segment and leaves the lower one in; bit k = 0 shorts the
 * lower one: the total stays constant and r(code) = (RB0 + 63 eps + (1 - eps) code) / Rtot,
 * Rtot = RA0 + RB0 + 63 (1 + eps), with eps = 0.0067, the switch on-resistance as a share of
@@ -109,23 +109,22 @@ xru1 a2 a1 GND gdr_gain_u2
 xsu1 a2 b1 a1 VTOP sg13_hv_pmos w=33.9u l=0.45u m=3      ; W/L 75: 0.0067 x 2 u
 xru0 a1 a0 GND gdr_gain_u1
 xsu0 a1 b0 a0 VTOP sg13_hv_pmos w=67.9u l=0.45u ng=4 m=3 ; W/L 151: 0.0067 x 1 u
-* RA0 = 118 u = 3 x 32 + 16 + 4 + 2
+* RA0 = 78 u = 2 x 32 + 8 + 4 + 2
 xra1 a0 ra1 GND gdr_gain_u32
 xra2 ra1 ra2 GND gdr_gain_u32
-xra3 ra2 ra3 GND gdr_gain_u32
-xra4 ra3 ra4 GND gdr_gain_u16
-xra5 ra4 ra5 GND gdr_gain_u4
-xra6 ra5 VSREF GND gdr_gain_u2
+xra3 ra2 ra3 GND gdr_gain_u8
+xra4 ra3 ra4 GND gdr_gain_u4
+xra5 ra4 VSREF GND gdr_gain_u2
 
 * ---- lower string: VSREF - RB0 - segments 1..32 u (NMOS switches, on when bit = 0) - GND ---
-* RB0 = 150 u = 4 x 32 + 16 + 4 + 2
+* RB0 = 156 u = 4 x 32 + 16 + 8 + 4
 xrb1 VSREF rb1 GND gdr_gain_u32
 xrb2 rb1 rb2 GND gdr_gain_u32
 xrb3 rb2 rb3 GND gdr_gain_u32
 xrb4 rb3 rb4 GND gdr_gain_u32
 xrb5 rb4 rb5 GND gdr_gain_u16
-xrb6 rb5 rb6 GND gdr_gain_u4
-xrb7 rb6 c0 GND gdr_gain_u2
+xrb6 rb5 rb6 GND gdr_gain_u8
+xrb7 rb6 c0 GND gdr_gain_u4
 * NMOS at 0-0.45 V with gate at VIN: Ron*W/L ~3.3 kOhm at tt 27 C, 3.3 V.
 xrl0 c0 c1 GND gdr_gain_u1
 xsl0 c0 b0 c1 GND sg13_hv_nmos w=11.1u l=0.45u m=3       ; W/L 24.6: 0.0067 x 1 u

@@ -74,9 +74,9 @@ class Segments:
             raise ValueError(f"Segments.eps must lie in [0, 1), got {self.eps!r}")
 
 
-# The design's trim string, as drawn in ip/gdr_gain.spice (RA0 = 118 u, RB0 = 150 u,
+# The design's trim string, as drawn in ip/gdr_gain.spice (RA0 = 78 u, RB0 = 156 u,
 # switches at 2% of their segments).  Change both together.
-DESIGN = Segments(ra0=118.0, rb0=150.0, eps=0.0067)
+DESIGN = Segments(ra0=78.0, rb0=156.0, eps=0.0067)
 
 
 def as_segments(seg) -> Segments:
