@@ -4,6 +4,7 @@
 #   make nodeset   regenerate benches/nodeset.inc after a change of any block's nets
 #   make ztc vtop  the two design benches (PMOS ZTC point; VTOP at -40, 27, 125 C)
 #   make plots     the README's PNG plots (docs/plots/*.png)
+#   make layout    the drawn blocks' GDS (build/gds/), which the kind-analog configurations read
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -12,7 +13,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := trim tempco startup startslow lineload loadstep iq loop gainloop noise refdead
 
-.PHONY: test pytest signoff typical nodeset ztc vtop plots clean
+.PHONY: test pytest signoff typical nodeset ztc vtop plots layout layout-plot clean
 
 test: pytest signoff
 
@@ -21,7 +22,7 @@ pytest:
 
 # Each configuration's whole run; its last line is the verdict, which .ci/run reads from
 # build/signoff-<name>.log.  Only SIGNOFF PASS is signed off.
-signoff:
+signoff: layout
 	@mkdir -p build
 	@status=0; for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); \
@@ -42,6 +43,23 @@ vtop:
 	$(PYTHON) docs/plots/vtop.py
 
 plots: ztc vtop
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/gds/gdr_gain.gds
+
+layout: $(LAYOUTS)
+
+# The script writes the GDS, adds rhigh's EXTBlock and nSD, and prints the LU.b and wide-line
+# figures; it exits non-zero when either rule is broken, and leaves no GDS after a Tcl error.
+build/gds/%.gds: layout/%.tcl ip/%.spice
+	@mkdir -p build/gds
+	@rm -f $@
+	@status=0; $(MAGIC) $< > build/gds/$*.log 2>&1 || status=$$?; \
+	  grep -E '^(LU\.b|wide|rule)' build/gds/$*.log; \
+	  test $$status = 0 -a -f $@ || { echo "layout of $* failed; see build/gds/$*.log"; exit 1; }
+
+layout-plot: build/gds/gdr_gain.gds
+	$${PYTHON_EXE:-python3} layout/png.py docs/plots/gdr_gain_layout.png
 
 clean:
 	rm -rf build

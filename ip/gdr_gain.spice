@@ -62,7 +62,6 @@ xm2 X FBI tail tail sg13_hv_pmos w=40u l=4u       ; matched to xm1, own well at 
 xm3 d1 d1 GND GND sg13_hv_nmos w=4u l=8u          ; mirror load diode, long for matching and noise
 xm4 X d1 GND GND sg13_hv_nmos w=4u l=8u           ; mirror load output: X is the high-gain node
 xcx X GND cap_cmim w=44u l=44u                    ; ~2.9 pF: dominant pole at X, gain-loop PM ~60 deg
-xcpx X GND cparasitic c=20f                       ; estimated wire load
 
 * ---- output stage: NMOS common source, current limit, PMOS mirror sources VTOP -------------
 xmno dp X sl GND sg13_hv_nmos w=2u l=2u           ; X up -> more current -> VTOP up
@@ -70,7 +69,6 @@ xmnl sl IBG GND GND sg13_hv_nmos w=2.6u l=4u      ; current limit 1.3 uA (0.65 x
 xmpd dp dp VIN VIN sg13_hv_pmos w=2u l=2u         ; PMOS diode of the output mirror
 xmpo VTOP dp VIN VIN sg13_hv_pmos w=8u l=2u       ; 1:4 -> at most ~5.2 uA into VTOP,
 *                                                   ~2 x the divider plus string (~2.4 uA)
-xcpt VTOP GND cparasitic c=50f                    ; estimated wire load (string and divider)
 
 * ---- compensated divider: MP1 above its zero-TC point, MP2 below it ------------------------
 * MP2: VSG = VREF ~0.9 V, Vov2 ~0.25 V (below the ZTC point, ~1.2 V); MP1 carries the same
@@ -79,7 +77,6 @@ xcpt VTOP GND cparasitic c=50f                    ; estimated wire load (string 
 * threshold device MR (3 x 2.14u/10u in gdr_ref); matching the two is left for the next cut.
 xmp1 FBO FBO VTOP VTOP sg13_hv_pmos w=2u l=7.5u   ; W/L 0.267 = (W/L of MP2)/6.25
 xmp2 GND GND FBO FBO sg13_hv_pmos w=10u l=6u      ; W/L 1.67, 60 um^2 for Vth matching
-xcpf FBO GND cparasitic c=10f                     ; estimated wire load
 
 * ---- trim inverters: one a bit, bk = not Tk, at VIN/GND levels (no static current) ---------
 xi5p b5 T5 VIN VIN sg13_hv_pmos w=1u l=0.45u
@@ -146,5 +143,4 @@ xirn rdyb RDY GND GND sg13_hv_nmos w=0.5u l=0.45u
 xmh VSREF rdyb GND GND sg13_hv_nmos w=2u l=0.45u    ; holds VSREF at GND while RDY is low
 xcs VSREF GND cap_cmim w=60u l=60u                  ; 5.4 pF with the tap's ~0.56 MOhm:
 *                                                     tau ~3 us soft start, noise filter
-xcpv VSREF GND cparasitic c=20f                     ; estimated wire load
 .ends gdr_gain

@@ -1,0 +1,25 @@
+Geodrop gain_block: the gain stage alone at mid code, VSREF in its window
+vsrc vsrc 0 dc {vdd}
+rsrc vsrc vin 1
+cvin vin 0 1n
+vref vrefs 0 dc 0.9
+rref vrefs vref 100k
+ibg vin ibg dc 2u
+rrdy vin rdy 1k
+xgain vin 0 vref ibg rdy fb fb t5 t4 t3 t2 t1 t0 vsref gdr_gain
+xload vsref 0 cap_cmim w=25.82u l=25.82u
+rt5 vin t5 1k
+rt4 0 t4 1k
+rt3 0 t3 1k
+rt2 0 t2 1k
+rt1 0 t1 1k
+rt0 0 t0 1k
+.nodeset v(fb)=0.9 v(xgain.vtop)=2.2 v(vsref)=1.2
+.control
+op
+let vsref_v = v(vsref)
+let vtop_v = v(xgain.vtop)
+echo "vsref_v = $&vsref_v"
+echo "vtop_v = $&vtop_v"
+.endc
+.end
