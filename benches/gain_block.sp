@@ -2,7 +2,7 @@ Geodrop gain_block: the gain stage alone at mid code, VSREF in its window
 vsrc vsrc 0 dc {vdd}
 rsrc vsrc vin 1
 cvin vin 0 1n
-vref vrefs 0 dc 0.9
+vref vrefs 0 dc 0.81
 rref vrefs vref 100k
 ibg vin ibg dc 2u
 rrdy vin rdy 1k

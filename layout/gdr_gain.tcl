@@ -269,8 +269,8 @@ set x [mim xcs 30 2 VSREF [expr {$x + 3.0}] $ybase]
 # ---- RHIGH STRING: A SERPENTINE UP THE LEFT HALF AND DOWN THE RIGHT ----
 
 # Units in chain order from VTOP; taps where a node leaves the string
-set taps {0 VTOP 32 a5 48 a4 56 a3 60 a2 62 a1 63 a0 181 VSREF 331 c0 332 c1 334 c2 338 c3 346 c4 362 c5 394 GND}
-set units 394
+set taps {0 VTOP 32 a5 48 a4 56 a3 60 a2 62 a1 63 a0 141 VSREF 297 c0 298 c1 300 c2 304 c3 312 c4 328 c5 360 GND}
+set units 360
 set half 23
 set rows 9
 set upitch 2.08
