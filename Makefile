@@ -13,7 +13,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := trim tempco startup startslow lineload loadstep iq loop gainloop noise refdead
 
-.PHONY: test pytest signoff typical nodeset ztc vtop plots layout layout-plot clean
+.PHONY: test pytest signoff typical nodeset extract ztc vtop plots layout layout-plot clean
 
 test: pytest signoff
 
@@ -33,8 +33,13 @@ signoff: layout
 typical:
 	@set -e; for b in $(BENCHES); do signoff sim signoff/geodrop.toml $$b --corner tt --samples 0; done
 
-nodeset:
+nodeset: extract
 	$(PYTHON) benches/nodeset.py
+
+# The drawn blocks' extracted netlists, as the benches of signoff/geodrop.toml simulate them
+extract: layout
+	signoff extract signoff/gdr_gain.toml gdr_gain
+	signoff extract signoff/gdr_ref.toml gdr_ref
 
 ztc:
 	$(PYTHON) docs/plots/ztc.py

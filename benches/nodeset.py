@@ -40,6 +40,20 @@ CORNERS = {
 }
 
 
+# Drawn blocks are simulated from their extracted netlists (`make extract`), whose inner nets
+# carry Magic's names, so the nodeset must name the same nets.
+DRAWN = ("gdr_ref", "gdr_gain")
+
+
+def cell_netlist(cell: str) -> Path:
+    if cell not in DRAWN:
+        return ROOT / "ip" / f"{cell}.spice"
+    path = ROOT / "build" / "extracted" / f"{cell}.spice"
+    if not path.is_file():
+        sys.exit(f"nodeset: {path} is missing: run `make extract` first")
+    return path
+
+
 def header(models: Path, mos: str, rc: str) -> str:
     return "\n".join([
         f".lib {models / 'cornerMOSlv.lib'} mos_{mos}",
@@ -54,7 +68,7 @@ def header(models: Path, mos: str, rc: str) -> str:
 
 def solve(kit: Path, corner: str) -> list[str]:
     mos, rc, vdd, _ = CORNERS[corner]
-    cells = "\n".join(f".include {ROOT / 'ip' / f'{c}.spice'}" for c in
+    cells = "\n".join(f".include {cell_netlist(c)}" for c in
                       ["gdr_ref", "gdr_bias", "gdr_gain", "gdr_ea", "gdr_pass"])
     with tempfile.TemporaryDirectory() as tmp:
         run = Path(tmp)

@@ -19,8 +19,8 @@ rt3 0 t3 1k
 rt2 0 t2 1k
 rt1 0 t1 1k
 rt0 0 t0 1k
-.nodeset v(xdut.xref.s)={vdd} v(xdut.xref.x)={vdd} v(xdut.xref.y)={vdd} v(xdut.xref.n1)=0
-+ v(xdut.vref)=0 v(xdut.xref.vb)=0 v(xdut.xref.su)=0 v(xdut.iref)={vdd}
+.nodeset v(xdut.xref.ga)={vdd} v(xdut.xref.xs)={vdd} v(xdut.xref.gs)={vdd} v(xdut.xref.dbc)={vdd}
++ v(xdut.xref.db)=0 v(xdut.xref.pd)={vdd} v(xdut.vref)=0 v(xdut.xref.vb)=0 v(xdut.xref.su)=0 v(xdut.iref)={vdd}
 .control
 save v(xdut.vref) v(vout)
 tran 100n 200u 0 500n

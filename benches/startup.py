@@ -36,8 +36,9 @@ def main() -> None:
     ramp = args.ramp_us * 1e-6
     stop = ramp + 150e-6
     # largest time step: 1/500 of a short ramp (20 ns for 10 us; with 50 ns the -40 C ramp
-    # stalled at VIN = 0.9 V: design-notes.md), 2 us for a slow one
-    step = min(ramp / 500, 0.2e-6) if args.ramp_us <= 100 else 2e-6
+    # stalled at VIN = 0.9 V: design-notes.md), 0.5 us for a slow one (2 us stalled at
+    # VIN = 0.86 V as the reference starts)
+    step = min(ramp / 500, 0.2e-6) if args.ramp_us <= 100 else 0.5e-6
     body = (
         circuit(code, "dc 0.1", vin=f"pwl(0 0 {ramp:g} {{vdd}})")
         + f".control\nsave v(vout) v(xdut.vref)\noption temp={cfg['temp']}\n"
