@@ -45,21 +45,23 @@ vtop:
 plots: ztc vtop
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := build/gds/gdr_gain.gds
+LAYOUTS := build/gds/gdr_gain.gds build/gds/gdr_ref.gds
 
 layout: $(LAYOUTS)
 
-# The script writes the GDS, adds rhigh's EXTBlock and nSD, and prints the LU.b and wide-line
-# figures; it exits non-zero when either rule is broken, and leaves no GDS after a Tcl error.
-build/gds/%.gds: layout/%.tcl ip/%.spice
+# Each script writes the GDS (gdr_gain's adds rhigh's EXTBlock and nSD) and prints the LU.b and
+# wide-line figures from layout/rules.tcl; it exits non-zero when either rule is broken, and
+# leaves no GDS after a Tcl error.
+build/gds/%.gds: layout/%.tcl layout/rules.tcl ip/%.spice
 	@mkdir -p build/gds
 	@rm -f $@
 	@status=0; $(MAGIC) $< > build/gds/$*.log 2>&1 || status=$$?; \
 	  grep -E '^(LU\.b|wide|rule)' build/gds/$*.log; \
 	  test $$status = 0 -a -f $@ || { echo "layout of $* failed; see build/gds/$*.log"; exit 1; }
 
-layout-plot: build/gds/gdr_gain.gds
+layout-plot: $(LAYOUTS)
 	$${PYTHON_EXE:-python3} layout/png.py docs/plots/gdr_gain_layout.png
+	$${PYTHON_EXE:-python3} layout/png.py docs/plots/gdr_ref_layout.png
 
 clean:
 	rm -rf build

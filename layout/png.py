@@ -1,3 +1,4 @@
+import os
 import sys
 
 import klayout.db as db
@@ -11,7 +12,8 @@ LAYERS = {  # GDS layer: (fill colour, dither pattern)
 
 out = sys.argv[1] if len(sys.argv) > 1 else "docs/plots/gdr_gain_layout.png"
 view = lay.LayoutView()
-view.load_layout("build/gds/gdr_gain.gds")
+cell = os.path.basename(out).removesuffix("_layout.png")
+view.load_layout(f"build/gds/{cell}.gds")
 view.max_hier()
 for (layer, datatype), (colour, dither) in LAYERS.items():
     props = lay.LayerPropertiesNode()
