@@ -3,7 +3,7 @@
 #   make typical   every bench of signoff/geodrop.toml at the typical corner, no mismatch
 #   make nodeset   regenerate benches/nodeset.inc after a change of any block's nets
 #   make ztc vtop  the two design benches (PMOS ZTC point; VTOP at -40, 27, 125 C)
-#   make plots     the README's PNG plots (docs/plots/*.png)
+#   make plots     the README's PNG plots (doc/plots/*.png)
 #   make layout    the drawn blocks' GDS (build/gds/), which the kind-analog configurations read
 
 SHELL := /bin/bash
@@ -42,10 +42,10 @@ extract: layout
 	signoff extract signoff/gdr_ref.toml gdr_ref
 
 ztc:
-	$(PYTHON) docs/plots/ztc.py
+	$(PYTHON) doc/plots/ztc.py
 
 vtop:
-	$(PYTHON) docs/plots/vtop.py
+	$(PYTHON) doc/plots/vtop.py
 
 plots: ztc vtop
 
@@ -65,8 +65,8 @@ build/gds/%.gds: layout/%.tcl layout/rules.tcl ip/%.spice
 	  test $$status = 0 -a -f $@ || { echo "layout of $* failed; see build/gds/$*.log"; exit 1; }
 
 layout-plot: $(LAYOUTS)
-	$${PYTHON_EXE:-python3} layout/png.py docs/plots/gdr_gain_layout.png
-	$${PYTHON_EXE:-python3} layout/png.py docs/plots/gdr_ref_layout.png
+	$${PYTHON_EXE:-python3} layout/png.py doc/plots/gdr_gain_layout.png
+	$${PYTHON_EXE:-python3} layout/png.py doc/plots/gdr_ref_layout.png
 
 clean:
 	rm -rf build

@@ -1,17 +1,3 @@
-"""Shared parts of the Geodrop command benches (trim, tempco, startup).
-
-signoff runs a command bench once for each corner and mismatch sample, from the project's
-root, with SIGNOFF_DIR (the run folder), SIGNOFF_HEADER (models, seed, temperature, vdd)
-and SIGNOFF_NETLIST (the leaf cells) set.  These benches write their own decks there,
-run ngspice on them, and print figures as "name = number".  Any ngspice error, a missing
-value or an operating point outside its window raises, and the bench exits non-zero: a
-dead circuit voids the run instead of passing.
-
-The test circuit is the one every Geodrop bench uses: VIN from the source through 1 Ohm (1 nF at the pin),
-VOUT loaded by a 100 pF cap_cmim and the current sink, VSENSE tied at the load, trim pins
-driven at VIN or GND level through 1 kOhm.
-"""
-
 from __future__ import annotations
 
 import os

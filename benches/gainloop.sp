@@ -1,10 +1,4 @@
 Geodrop gainloop: gain-stage loop (amplifier around the compensated divider) broken between FBO and FBI
-* The five blocks are joined as in ip/geodrop.spice, except that the gain stage's FBO and
-* FBI meet through an AC source in series (FBI is the amplifier's input gate, so the
-* injection is exact). T = -v(fbo)/v(fbi); negative feedback gives T > 0 at low frequency.
-* The regulator around it runs closed (VSENSE at the load, 1 mA, 100 pF cap_cmim), mid code.
-* pm_deg and ugf_mhz are printed only if |T| >= 40 dB at 10 Hz with that sign, and the
-* operating point has VREF and VOUT in their windows.
 vsrc vsrc 0 dc {vdd}
 rsrc vsrc vin 1
 cvin vin 0 1n

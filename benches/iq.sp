@@ -1,9 +1,4 @@
 Geodrop iq: input current less load current, 0.1 mA load, from a transient that ramps VIN from 0
-* VIN ramps 0 -> {vdd} in 10 us through 1 Ohm (1 nF at the pin) from the operating point at VIN = 0 (every
-* node at 0 V: the zero state); 100 pF cap_cmim and a 0.1 mA sink at VOUT,
-* VSENSE tied at the load, mid code 32. The current is averaged over 180-200 us, after
-* start-up; printed only when VREF and VOUT are then in their windows, so a dead
-* (zero-current) state voids the run instead of reading about 0 uA.
 .include ip/geodrop.spice
 .include benches/sink.inc
 vsrc vsrc 0 pwl(0 0 10u {vdd})

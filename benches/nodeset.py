@@ -1,24 +1,3 @@
-"""Generator of benches/nodeset*.inc: the starting point of every operating point of the benches.
-
-The whole regulator holds some 400 kit resistors (the trim tap's unit strings), each with
-its own internal nodes.  From the benches' few .nodeset lines alone, ngspice's Newton
-iteration, gmin stepping and source stepping all failed on about half of the fixed-seed
-mismatch samples at tt, and from the typical solution they failed at ss (design-notes.md).
-Started from every net of a solution at its own corner, they converge.
-
-For each corner's process, resistor and capacitor models and supply (tt 3.3 V, ss 2.7 V,
-ff 3.6 V), at 27 C, 1 mA and mid code 32, without mismatch, this script runs the supply ramp
-that the start-up bench runs (0 to the supply in 10 us through 1 Ohm, 120 us in all; a
-transient converges where an operating point may not) and keeps the last time point.  Every
-net's voltage there, except the nets that sources hold (VIN, the source node, the load
-control and the trim drivers), becomes a .nodeset line of benches/nodeset_CORNER.inc, and
-benches/nodeset.inc holds all three, chosen by the supply parameter vdd of the run (decks
-cannot read the process; the corners differ in supply).  The command benches include the
-file of their process.  A nodeset is only where the iteration starts: each bench still
-checks VREF and VOUT against their windows.  Run it again after a change of any block's
-nets: `make nodeset`.
-"""
-
 from __future__ import annotations
 
 import os

@@ -1,9 +1,4 @@
 Geodrop refdead: the reference leaves a .nodeset at its zero-current state
-* Every node of the reference's core, its cascode bias and its start-up node is set to the
-* value it has when no current flows (core nodes at VIN or GND, start-up node at GND), and
-* the operating point starts from there; a transient of 200 us follows at {vdd}. A static
-* start-up leaves that state; a dead reference stays in it (or the op settles there) and
-* vref_v reads about 0. The whole regulator is present, at mid code, 0.1 mA.
 .include ip/geodrop.spice
 .include benches/sink.inc
 vsrc vsrc 0 dc {vdd}

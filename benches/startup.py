@@ -1,16 +1,3 @@
-"""startup bench (command): the production trim at 27 C, then a supply ramp with that code.
-
-The trim runs at 27 C, 3.3 V, 1 mA as in the trim bench.  Then, at the run's temperature,
-VIN ramps from 0 to the corner's supply in --ramp-us microseconds (through 1 Ohm (1 nF at the pin)), with a
-0.1 mA sink (benches/sink.inc) and the 100 pF cap_cmim at VOUT, from the operating point at
-VIN = 0 (every node at 0 V: the zero state).
-
-Prints reach_us (first time VOUT reaches 1.14 V, counted from the ramp's start), peak_v
-(the highest VOUT from t = 0), ref_us (the time after which VREF stays within 2% of its
-final value) and code.  A run whose VREF or VOUT at the end lies outside its window, or
-whose output never reaches 1.14 V, prints no reach_us and exits non-zero.
-"""
-
 from __future__ import annotations
 
 import argparse

@@ -1,16 +1,3 @@
-"""tempco bench (command): trimmed once at 27 C, then the output from -40 to 125 C.
-
-The production trim runs at 27 C, 3.3 V, 1 mA (as in the trim bench: mid code, code from
-model/trim.py, same mismatch draw); then, in the same draw and at that code, 3.3 V, 1 mA,
-two DC sweeps of temperature, each starting at 27 C: up to 125 C in 7 C steps, down to
--40 C in 6.7 C steps (26 points).  Each point starts from the last one's solution: separate
-operating points far from 27 C failed to converge in a third of the mismatch samples
-(design-notes.md).
-
-Prints window_mv (peak-to-peak output), and both sides of the cancellation: vref_drift_mv
-(peak-to-peak of VREF) and vtop_window_mv (peak-to-peak of VTOP, the divider's sum).
-"""
-
 from __future__ import annotations
 
 import numpy as np

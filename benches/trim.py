@@ -1,18 +1,3 @@
-"""trim bench (command): the production trim at 27 C, 3.3 V, 1 mA, on the whole regulator.
-
-0. A supply ramp at mid code (same corner and draw) gives the nodeset that every operating
-   point below starts from (common.live_nodeset).
-1. Run A: the output at mid code 32 (Vmid); at a nominal run (no mismatch seed) also the
-   output at all 64 codes, for the spans, the largest step and the mean step (LSB).
-2. The production trim procedure (model/trim.py) picks the code from Vmid alone.
-3. Run B, same seed (the same mismatch draw): mid code again, which must agree with run A
-   to 1 uV, then the computed code; error_mv = |VOUT(code) - 1.200 V|.
-Mismatch samples simulate only the mid and the computed code.
-
-Prints: vmid_v, code, error_mv, vtop_v; at nominal runs also span_down_mv, span_up_mv,
-step_max_mv, lsb_mv, and monotonic (1 or 0).
-"""
-
 from __future__ import annotations
 
 from common import (live_nodeset, alter_code, check_live, circuit, main_guard, op_lines, run,

@@ -241,7 +241,7 @@ lappend row \
     xsl2 n 2.77 0.45 3 c2 b2 c3 GND \
     xsl3 n 1.38 0.45 3 c3 b3 c4 GND \
     xsl4 n 0.69 0.45 3 c4 b4 c5 GND \
-    xsl5 n 0.5 0.65 3 c5 b5 GND GND
+    xsl5 n 0.5 1 3 c5 b5 GND GND
 foreach {name type w l nf d gate s b} $row {
     set x [expr {[mos $name $type $x $w $l $nf $d $gate $s $b] + $gap}]
 }

@@ -10,7 +10,7 @@ LAYERS = {  # GDS layer: (fill colour, dither pattern)
     (126, 0): (0xe377c2, 5), (36, 0): (0x7f7f7f, 3), (128, 0): (0xff0000, 2),
 }
 
-out = sys.argv[1] if len(sys.argv) > 1 else "docs/plots/gdr_gain_layout.png"
+out = sys.argv[1] if len(sys.argv) > 1 else "doc/plots/gdr_gain_layout.png"
 view = lay.LayoutView()
 cell = os.path.basename(out).removesuffix("_layout.png")
 view.load_layout(f"build/gds/{cell}.gds")

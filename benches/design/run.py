@@ -5,7 +5,7 @@ kit's .spiceinit (it loads the OSDI models and puts the kit's model folder on th
 path), with PDK=ihp-sg13g2 and one thread.  The whole log is kept there as NAME.log, and
 the deck's figures, its "name = number" lines, are printed.  A non-zero exit code of
 ngspice (a deck's "quit 1" on a dead state), an ngspice error or warning, or a figure with
-no number exits 1 and prints no figure.  The plot generators in docs/plots import run().
+no number exits 1 and prints no figure.  The plot generators in doc/plots import run().
 """
 
 from __future__ import annotations

@@ -5,7 +5,7 @@ Geodrop vtop: VTOP, VREF, FB and VOUT of the whole regulator at mid code 32 over
 * tt corner; operating points at -40..125 C in 15 C steps and at 27 C, each started from
 * benches/nodeset_tt.inc.  Every point is checked live (VREF 0.80-1.00 V, VOUT 0.85-1.55 V)
 * before any figure is printed; a dead one ends the run with exit code 1.
-* Prints "point TEMP VTOP VREF FB VOUT" for each temperature (for docs/plots/vtop.py), then
+* Prints "point TEMP VTOP VREF FB VOUT" for each temperature (for doc/plots/vtop.py), then
 * the figures at -40, 27 and 125 C and vout_pp_mv, VOUT's peak-to-peak over all points.
 * Run from a folder holding the kit's .spiceinit, PDK set; includes are relative to here.
 .lib cornerMOSlv.lib mos_tt

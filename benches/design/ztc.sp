@@ -4,7 +4,7 @@ Geodrop ztc: the zero-TC point of the divider's diode-connected sg13_hv_pmos dev
 * xb that of MP2 (w=10u l=6u); a 0 V source in each source lead reads its drain current.
 * The ZTC point is the VSG where the -40 C and 125 C currents cross; printed for both sizes
 * with the 27 C current there.  Writes ztc.dat (VSG and the six currents, A) in the run
-* folder for docs/plots/ztc.py.  Run from a folder holding the kit's .spiceinit, PDK set.
+* folder for doc/plots/ztc.py.  Run from a folder holding the kit's .spiceinit, PDK set.
 .lib cornerMOShv.lib mos_tt
 vsg s 0 dc 0
 vma s sa dc 0

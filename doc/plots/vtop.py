@@ -1,4 +1,4 @@
-"""Generator of docs/plots/vtop.png and docs/plots/tempco.png: the regulator over temperature.
+"""Generator of doc/plots/vtop.png and doc/plots/tempco.png: the regulator over temperature.
 
 Runs benches/design/vtop.sp (through benches/design/run.py): the whole regulator at tt,
 3.3 V, 1 mA, mid code 32, from -40 to 125 C in 15 C steps and at 27 C.  At typical the
@@ -7,7 +7,7 @@ vtop.png: each node's change from its 27 C value, VREF falling, the divider's VS
 (VTOP - FB) rising to cancel it, VTOP the sum and VOUT its fixed ratio.
 tempco.png: VOUT against temperature, its peak-to-peak in the title.
 Prints the bench's figures (VTOP, VREF, FB, VOUT at -40, 27, 125 C, vout_pp_mv).
-Usage: python3 docs/plots/vtop.py
+Usage: python3 doc/plots/vtop.py
 """
 
 from __future__ import annotations
@@ -18,7 +18,7 @@ import numpy as np
 
 from plotting import plt, run, save
 
-GENERATOR, BENCH = "docs/plots/vtop.py", "benches/design/vtop.sp"
+GENERATOR, BENCH = "doc/plots/vtop.py", "benches/design/vtop.sp"
 
 
 def main() -> None:
@@ -28,10 +28,10 @@ def main() -> None:
                   if line.startswith("point "))
     temp, vtop, vref, fb, vout = np.array(rows).T
     if len(temp) != 13 or 27 not in temp:
-        sys.exit(f"docs/plots/vtop.py: expected 13 points with 27 C, got {list(temp)}")
+        sys.exit(f"doc/plots/vtop.py: expected 13 points with 27 C, got {list(temp)}")
     pp_mv = 1e3 * (vout.max() - vout.min())
     if abs(pp_mv - figures["vout_pp_mv"]) > 0.01:
-        sys.exit(f"docs/plots/vtop.py: p-p {pp_mv:.3f} mV differs from the bench's")
+        sys.exit(f"doc/plots/vtop.py: p-p {pp_mv:.3f} mV differs from the bench's")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     at27 = temp == 27

@@ -1,4 +1,4 @@
-"""Generator of docs/plots/ztc.png: the divider's PMOS diodes around their zero-TC point.
+"""Generator of doc/plots/ztc.png: the divider's PMOS diodes around their zero-TC point.
 
 Runs benches/design/ztc.sp (through benches/design/run.py) and plots the drain current of
 a diode-connected sg13_hv_pmos against VSG at -40, 27 and 125 C (tt), for the sizes of
@@ -8,7 +8,7 @@ point (tt, 27 C, 3.3 V, 1 mA, code 32), read from benches/nodeset_tt.inc: VSG of
 VTOP - FB, VSG of MP2 is FB.  Each is diode-connected with its n-well at its source, as
 on the bench, so its current is read off its own 27 C curve; the two must agree, as the
 divider is one series path.  Prints the bench's figures and the two operating points.
-Usage: python3 docs/plots/ztc.py
+Usage: python3 doc/plots/ztc.py
 """
 
 from __future__ import annotations
@@ -28,7 +28,7 @@ def typical_op(net: str) -> float:
     text = (ROOT / "benches" / "nodeset_tt.inc").read_text()
     match = re.search(rf"^\.nodeset v\({re.escape(net)}\)=(\S+)$", text, re.M)
     if not match:
-        sys.exit(f"docs/plots/ztc.py: no {net} in benches/nodeset_tt.inc")
+        sys.exit(f"doc/plots/ztc.py: no {net} in benches/nodeset_tt.inc")
     return float(match[1])
 
 
@@ -67,7 +67,7 @@ def main() -> None:
     ax.set_title("sg13_hv_pmos diode, tt: MP1 above, MP2 below the ZTC point", fontsize=10)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7, loc="lower right", ncol=2)
-    save(fig, "ztc", "docs/plots/ztc.py", "benches/design/ztc.sp")
+    save(fig, "ztc", "doc/plots/ztc.py", "benches/design/ztc.sp")
 
 if __name__ == "__main__":
     main()

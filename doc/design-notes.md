@@ -91,13 +91,64 @@ piece of work: make the reference's slope and the divider's balance follow one d
 parameter (MR as a copy of MP2's unit, sized and matched to it), and see what spread
 remains. Only one attempt is recorded; both rows stand in signoff/pending.
 
+**Attempt 2 at the window: a reference with a temperature-proportional overdrive.** The
+first cut's reference was VREF = (Rx/R1)·VSG(MR) with the core current VSG(MR)/R1, so the
+rhigh sheet set MR's current density (−39 to +53 mV of trimmed drift from the sheet alone),
+and VREF was the product of three weak-inversion current copies whose errors changed with
+temperature (−0.72 mV of drift per mV of VREF error). The new reference has no resistor in
+its current path. A weak-inversion PMOS pair of ratio 8 puts n·UT·ln 8 (71, 94 and 130 mV at
+−40, 27 and 125 C) across a self-cascode of two PMOS devices of beta ratio 4, whose saturated
+half then runs at 4.45 times that voltage of overdrive; MR, a diode of MP2's unit (10u/6u),
+takes 0.8 of that current, so VREF = abs(Vtp) + Vov(MR) with Vov(MR) proportional to T and
+free of the process to first order (the PMOS mobility cancels between the self-cascode and
+MR). MP2 at VSG = VREF runs at MR's density, so VTOP = 2·abs(Vtp) + (1 + c)·Vov(MR), flat in
+temperature when (1 + c)·dVov/dT = 2·abs(dVtp/dT); the copy ratio into MR (4 of 5 units)
+is the one knob. A threshold offset in a copy changes the copied current by a fraction that
+goes as 1/T while Vov(MR) goes as T, so the error it leaves in Vov(MR) is flat in
+temperature and the 27 C trim removes it. In the reference alone (scratch bench, VTOP from an
+ideal divider model, 2.7 and 3.6 V) VTOP moved 7.5, 8.1 and 6.7 mV over −40 to 125 C at tt,
+ss and ff with the same bowed shape at each corner. In the regulator, one bench at a time
+with the schematic (`signoff sim signoff/geodrop.toml tempco --corner C`, 30 samples):
+3.90 mV at tt, 4.48 mV at ss_cold and 3.38 mV at ff_hot; worst of 30 samples 6.84, 8.18 and
+7.15 mV (from 23.2, 47.1 and 56.0 mV). VTOP fell from 2.19 to 1.90 V, so the tap was
+re-centred (RA0 = 78 units, RB0 = 156 units, r(32) = 0.633, LSB 6.34 mV at tt).
+
+**The new reference's VTOP moves with the process.** With the overdrive free of the process,
+VTOP = 2·abs(Vtp) + (1 + c)·Vov(MR) follows twice the PMOS threshold: 1.896, 2.006 and
+1.784 V at tt, ss and ff (27 C, 3.3 V; trim bench, schematic), ±5.8 % against the own row's
+±4 %. A VTOP flat in both temperature and process needs a flat absolute voltage, and a core
+of one device type with its threshold and UT alone has none; the reviewed suggestion, a term
+from the NMOS threshold that lowers Vov(MR) at the slow corner, is not yet tried. The trim
+rows hold with the re-centred tap (largest step 6.93 mV at ss_cold, span up 184.5 mV at
+ff_hot), and vtop_spread, re-centred on the new typical 1.895 V, stands in signoff/pending.
+
+**The new reference's start-up left the pair blocked.** With only the pair's gate GA pulled
+low by the start-up device, a plain DC sweep at tt, 27 C, 2.7 V landed on VREF 0.126 V:
+the self-cascode's gate GS floated high, which turned off xpt and the cascode xpbc, so the
+pair's current could not reach the NMOS mirror. Fix: a second start-up device pulls GS low
+as well; both are released once the core's copy pulls SU down.
+
+**DC solutions that a transient leaves.** A DC sweep of the reference alone at tt, 27 C,
+2.7 V also found VREF 0.872 V with the core at 1.39 uA (0.811 V and 0.87 uA on a supply
+ramp). A transient of 200 us started from that solution returned to 0.811 V (scratch bench,
+reference alone), so it is an unstable equilibrium, not a state of the circuit. The first
+cut's −40 C point of tt sample 2 (VREF 1.003 V, VOUT 1.087 V from a plain `op`) is read the
+same way; that circuit is gone and was not rerun. Every DC bench starts from the nodeset of
+a supply-ramp transient, and every command bench from its own supply-ramp solution, so no
+bench starts near such a point.
+
 **The MSB step of the trim was 8% larger than the others.** At ff_hot the 31->32 step was
 7.03 mV against the 7 mV limit (others 6.41 to 6.57 mV; 6.93 mV at tt, 7.00 mV at ss_cold;
 trim bench, first whole run). Cause: the switches' on-resistance, 2% of the segment each
 shorts, is not exactly proportional to the segment along the string (gate drive and body
 effect differ from the top of the string to its foot), and at 31->32 every switch changes.
 Fix (attempt 1): every switch three times wider (m=3, on-resistance 0.67% of its segment),
-eps = 0.0067 in model/trim.py.
+eps = 0.0067 in model/trim.py. With the re-centred tap the 31->32 step was again 4 % long
+(6.59 mV against 6.32 to 6.35 mV for the others at tt, 6.93 mV at ss_cold; trim bench,
+schematic): the narrow NMOS switch of the MSB (0.5u wide, 3 fingers) carried less than its
+share. Fix (attempt 2): its length from 0.65 to 1 um, found with a scratch bench of the gain
+stage alone at codes 31, 32 and 33 (VREF 0.81 V from a source): the 31->32 step then lies
+within 0.7 % of its neighbours with the tt, ss and ff models.
 
 ## Benches
 
@@ -168,3 +219,51 @@ with VIN in 0.15 V steps inside and the load outside, the sweep ran (0.51 mV at 
 lines failed, the window check read missing vectors as passing, and `iq_ua = -100` was
 printed. Fix: each measured value is set to 0 before its `meas`, and 0 voids the run
 (iq, loadstep).
+
+**Operating points at −40 C failed from the 27 C nodeset.** With the new reference, the
+lineload deck at tt, −40 C failed Newton, gmin and source stepping from the nodeset, and the
+default 10 us transient fallback ended on a dead regulator (VOUT 0 V) and then ran for over
+10 minutes. Fix: the decks set `optran 1 1 1 100n 400u 0`, a 400 us transient from the
+nodeset when the iterations fail; the same point then settled at VREF 0.842 V, VOUT 1.195 V
+in 12 s. The windows still void a dead point.
+
+**The 10 ms start-up ramp stalled as the reference started.** At tt, 27 C the slow ramp
+stopped at VIN = 0.86 V ('timestep too small', node vin) with a largest step of 2 us. Fix:
+0.5 us; the same ramp then passed that point.
+
+**The nodesets named nets that the extracted netlists do not have.** Magic names an
+unlabelled net by its position (net_150_4_152_73), so a nodeset of the schematic's nets
+fails on an extracted block (ngspice stops on a .nodeset of an unknown net). Fix:
+`make nodeset` now extracts the drawn blocks first (`make extract`) and solves the regulator
+with their extracted netlists, so the nodesets name the nets that the benches simulate; a
+layout change needs `make nodeset` again, and a stale nodeset stops the benches.
+
+## Layout
+
+**Capacitor arrays overlapped and shorted GND to VSREF.** Magic's getcell places a cap_cmim
+array by its origin, not its corner. Fix: every placed instance is moved to its intended
+corner (layout/gdr_gain.tcl).
+
+**Capacitor plates did not connect.** The plates start 0.3 um (Metal5) and 1.1 um
+(TopMetal1) above the cell's bounding box. Fix: the straps overlap the plates' real edges.
+
+**Minimum metal area (M1.d, M2.d to M4.d).** Via pads, drain pads and short tracks were
+below the area rule, and the generator's source and drain Metal1 on 0.3 um devices is
+0.063 um². Fix: pads of 0.4 um, drain pads 0.76 um tall, tracks at least 1 um long, and the
+narrow devices' Metal1 extended away from the gate contact.
+
+**Thick-oxide width (TGO.f).** Where a narrow finger sits between wider ones, or a guard ring
+stands apart from its devices, the ThickGateOx band fell to 0.84 um against 0.86 um. Fix:
+the holes in ThickGateOx are filled in the GDS step, and the ring diffusion is widened
+inwards (widening it both ways broke NW.e1 instead).
+
+**MP1 split into halves moved VTOP.** Drawing the divider's MP1 (2u/7.5u) as two 1 um wide
+halves shifted VTOP by −10 mV against the schematic (the narrow-width threshold). Fix: MP1
+stays whole, between the two halves of MP2 (MP2a, MP1, MP2b), which share its centroid;
+extracted VTOP is then within 2.3 mV of the schematic at tt.
+
+**The reference's block bench fell back to a short transient at ss, −40 C.** The operating
+point at 3.6 V did not converge from its nodeset and the default 10 us transient ended
+before the start-up settled (VREF 0.831 V against 0.895 V), which read 70 mV/V of line
+sensitivity. Fix: `optran 1 1 1 100n 400u 0` in benches/ref_block.sp; settled, it reads
+0.11 mV/V there.

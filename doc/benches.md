@@ -1,0 +1,45 @@
+# Geodrop testbenches
+
+Every bench drives VIN from its source through 1 Ohm with 1 nF at the pin, loads VOUT with a
+100 pF cap_cmim and the current sink of `benches/sink.inc` (ideal down to a compliance of
+about 50 mV), ties VSENSE at the load and drives the trim pins at VIN or GND through 1 kOhm,
+at mid code 32 unless it trims. A bench that reads a DC operating point prints its figure
+only when VREF and VOUT lie in their live windows (0.55 to 1.10 V and 0.85 to 1.55 V), so a
+dead state voids the run instead of passing. Figures are printed as `name = number`.
+
+## Decks
+
+| deck | what it does | figures |
+|---|---|---|
+| `lineload.sp` | one nested DC sweep, VIN 2.7 to 3.6 V in 0.15 V steps inside, load 0.1 to 5 mA outside; voided if any of the 105 points is missing or outside its window | shift_mv |
+| `loadstep.sp` | 0.5 to 5 mA with a 1 us edge at 30 us, released at 70 us | undershoot_mv, release_peak_v |
+| `iq.sp` | VIN ramps from 0 V in 10 us; input current less load current averaged over 180 to 200 us, 0.1 mA | iq_ua |
+| `loop.sp` | Middlebrook's injection between VOUT and VSENSE (VSENSE drives a gate only, so the injection is exact); T = −v(vout)/v(vsense) | pm_deg, ugf_mhz, lf_gain_db |
+| `gainloop.sp` | the same between the gain stage's FBO and FBI, the regulator closed around it | pm_deg, ugf_mhz |
+| `noise.sp` | .noise at VOUT, 1 mA, integrated over 10 Hz to 100 kHz | vn_uv |
+| `refdead.sp` | every node of the reference set by .nodeset to its zero-current value, then 200 us of transient | vref_v |
+| `ref_block.sp` | the reference alone, VIN swept from 3.6 to 2.7 V, IREF into gdr_bias's input device | line_mv_per_v |
+| `gain_block.sp` | the gain stage alone at mid code, VREF 0.81 V through 100 kOhm, IBG 2 uA | vsref_v, vtop_v |
+
+The loop figures are printed only when the loop gain at 10 Hz is at least 40 dB with the
+sign of negative feedback. Decks start from the nodeset of their supply (`nodeset.inc`), and
+settle an operating point that Newton, gmin and source stepping miss by a 400 us transient
+from it (`optran`).
+
+## Command benches
+
+signoff runs a command bench once for each corner and mismatch sample from the project's
+root, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set. The benches write their own
+decks there and raise on any ngspice error, missing value or point outside its window
+(`benches/common.py`). Each first solves its own circuit (same corner, same draw) by a
+supply-ramp transient and starts every operating point from that solution.
+
+| bench | what it does | figures |
+|---|---|---|
+| `trim.py` | output at mid code at 27 C, 3.3 V, 1 mA; the production trim (`model/trim.py`) picks the code from that alone; a second run of the same draw checks mid code to 1 uV and reads the trimmed output; at a nominal corner also all 64 codes | vmid_v, vtop_v, error_mv, span_down_mv, span_up_mv, step_max_mv, lsb_mv, monotonic |
+| `tempco.py` | the trim as above, then at that code two DC sweeps of temperature from 27 C, to 125 C and to −40 C (26 points, each from the last) | window_mv, vref_drift_mv, vtop_window_mv |
+| `startup.py` | the trim as above, then VIN from 0 V in `--ramp-us` at the run's temperature with that code and 0.1 mA | reach_us, peak_v, ref_us |
+
+`benches/nodeset.py` (`make nodeset`) writes the nodesets: for each process it runs the same
+supply ramp on the regulator, with the drawn blocks' extracted netlists, and keeps every net
+of the last point.

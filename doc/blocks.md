@@ -1,0 +1,61 @@
+# Geodrop blocks
+
+Geodrop regulates VOUT to a tap of VTOP, a voltage that the gain stage makes flat in
+temperature from a reference whose drift its PMOS divider cancels. The five blocks sit on
+the input supply and use sg13_hv devices only.
+
+| cell | ports | job |
+|---|---|---|
+| `gdr_ref` | VIN GND VREF IREF | VREF = abs(Vtp) + an overdrive proportional to T; sinks IREF |
+| `gdr_bias` | VIN GND IREF IBG IBE RDY | IREF into a PMOS diode; sources IBG and IBE; RDY once IREF passes half its value |
+| `gdr_gain` | VIN GND VREF IBG RDY FBI FBO T5..T0 VSREF | amplifier with the compensated divider MP1/MP2; ratio tap with six trim bits |
+| `gdr_ea` | VIN GND INP INN IBE RDY G CX | error amplifier in unity gain (INP = VSENSE, INN = VSREF), drives the pass gate |
+| `gdr_pass` | VIN G VOUT CX | pass PMOS and the Miller capacitor with its nulling resistor |
+| `geodrop` | VIN VOUT VSENSE GND T5..T0 | top level; joins FBI and FBO |
+
+## gdr_ref
+
+A weak-inversion PMOS pair (xpa, and xpb of eight units in its own well) carries two equal
+currents set by a cascoded NMOS mirror, which puts n·UT·ln 8 between VIN and the pair's
+source node XS (94 mV at 27 C). Between VIN and XS sits a self-cascode of two PMOS devices
+with one gate: xpt in triode and xps saturated, beta ratio 4. For one current the square law
+ties their overdrives to the voltage across xpt, so xps runs at 4.45 times n·UT·ln 8 of
+overdrive and the core current is beta(xps)/2 times its square: no resistor and no supply
+sets it, and it follows mobility times T squared.
+
+MR, a diode of the divider's MP2 unit from VREF to GND, takes 0.8 of the core current
+through an NMOS copy and a PMOS self-cascode copy. VREF is therefore abs(Vtp) plus an
+overdrive that is proportional to T and free of the process to first order, since the PMOS
+mobility cancels between xps and MR. The copy ratio into MR (4 of 5 units) sets that
+overdrive and is the one knob of the temperature balance.
+
+A threshold offset in any copy changes the copied current by a fraction that goes as 1/T,
+while MR's overdrive goes as T, so the error it leaves in VREF is flat in temperature and the
+trim at 27 C removes it. PMOS cascodes hold the pair's VSD and NMOS cascodes the mirror's VDS,
+which keeps the line sensitivity below 1 mV/V.
+
+The core also holds a state with no current. A grounded-gate PMOS of 50 nA pulls the start-up
+node SU up, and a cascoded copy of the core current pulls it down once the core runs; while
+SU is high, two long NMOS devices pull the pair's gate GA and the self-cascode's gate GS low.
+Both must be pulled: with GS high, xpt and the pair's cascode are off and no current reaches
+the mirror. The cascode bias VB comes from an always-on 70 nA branch.
+
+## gdr_gain
+
+A PMOS-input amplifier (input pair of 160 um² each, NMOS mirror load, dominant pole at X with
+a 2.9 pF cap_cmim) drives an NMOS common-source stage whose current is limited to 0.65 of
+IBG, mirrored 1:4 by PMOS devices that source VTOP from VIN. The amplifier holds FBO at VREF.
+
+The divider is two diode-connected PMOS devices, each in its own well tied to its source:
+MP2 (10u/6u) from FBO to GND at VSG = VREF, at the same current density as the reference's
+MR, and MP1 (2u/7.5u) from VTOP to FBO with the same current at c = 2.5 times MP2's
+overdrive. So VTOP = VREF + abs(Vtp) + c·(VREF − abs(Vtp)) = 2·abs(Vtp) + (1 + c)·Vov(MR),
+flat in temperature when MR's overdrive rises at 2/(1 + c) of the threshold's fall.
+
+VSREF is a ratio tap of rhigh units (1.6u/7.5u, 12 um²) from VTOP to GND. Each trim bit owns
+a segment of 2^k units above the tap and one below: the bit shorts one and its complement the
+other, so the total stays constant and r(code) = (RB0 + 63·eps + (1 − eps)·code)/Rtot, with
+RA0 = 78 and RB0 = 156 units and eps = 0.0067, the switch resistance as a share of its
+segment. Each switch is scaled with its segment, PMOS at the upper end and NMOS at the lower,
+where their gate drive is largest. RDY low holds VSREF at GND; released, VSREF rises on a
+5.4 pF cap_cmim against the tap's resistance.
