@@ -1,11 +1,3 @@
-# Geodrop: build and check targets.  Run from the project's root.
-#   make test      the test command: pytest, then `signoff run` whole on each configuration
-#   make typical   every bench of signoff/geodrop.toml at the typical corner, no mismatch
-#   make nodeset   regenerate benches/nodeset.inc after a change of any block's nets
-#   make ztc vtop  the two design benches (PMOS ZTC point; VTOP at -40, 27, 125 C)
-#   make plots     the README's PNG plots (doc/plots/*.png)
-#   make layout    the drawn blocks' GDS (build/gds/), which the kind-analog configurations read
-
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
@@ -13,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := trim tempco startup startslow lineload loadstep iq loop gainloop noise refdead
 
-.PHONY: test pytest signoff typical nodeset extract ztc vtop plots layout layout-plot clean
+.PHONY: test pytest signoff typical nodeset extract crossings ztc vtop plots layout layout-plot clean
 
 test: pytest signoff
 
@@ -67,6 +59,20 @@ build/gds/%.gds: layout/%.tcl layout/rules.tcl ip/%.spice
 layout-plot: $(LAYOUTS)
 	$${PYTHON_EXE:-python3} layout/png.py doc/plots/gdr_gain_layout.png
 	$${PYTHON_EXE:-python3} layout/png.py doc/plots/gdr_ref_layout.png
+
+# The crossings, outside CI: each block's shortest bench and the regulator's benches at slow
+# MOS with fast passives and the reverse, and fast and hot at 2.7 V; logs in build/crossings/
+CROSS_BENCHES := trim tempco startup loop gainloop loadstep lineload iq refdead
+crossings: layout
+	@mkdir -p build/crossings
+	@for c in ss_bcs ff_wcs ff_hot_2v7; do \
+	  signoff sim benches/crossings/gdr_ref.toml ref_block --corner $$c --samples 0 | tee -a build/crossings/gdr_ref.log; \
+	  signoff sim benches/crossings/gdr_ref.toml ref_dead --corner $$c --samples 0 | tee -a build/crossings/gdr_ref.log; \
+	  signoff sim benches/crossings/gdr_gain.toml gain_block --corner $$c --samples 0 | tee -a build/crossings/gdr_gain.log; \
+	  for b in $(CROSS_BENCHES); do \
+	    signoff sim benches/crossings/geodrop.toml $$b --corner $$c --samples 0 | tee -a build/crossings/geodrop.log; \
+	  done; \
+	done
 
 clean:
 	rm -rf build

@@ -18,8 +18,8 @@ rt1 0 t1 1k
 rt0 0 t0 1k
 .nodeset v(vref)=0.9 v(fbo)=0.9 v(xgain.vtop)=2.2 v(vout)=1.2 v(vsref)=1.2
 .control
-* a failed operating point settles by a 400 us transient from the nodeset, not the default 10 us
-optran 1 1 1 100n 400u 0
+* where Newton misses from the nodeset, the operating point comes from a 10 us supply ramp
+optran 1 0 0 20n 120u 10u
 setplot const
 let vo = 0
 let vr = 0

@@ -220,12 +220,17 @@ lines failed, the window check read missing vectors as passing, and `iq_ua = -10
 printed. Fix: each measured value is set to 0 before its `meas`, and 0 voids the run
 (iq, loadstep).
 
-**Operating points at −40 C failed from the 27 C nodeset.** With the new reference, the
-lineload deck at tt, −40 C failed Newton, gmin and source stepping from the nodeset, and the
-default 10 us transient fallback ended on a dead regulator (VOUT 0 V) and then ran for over
-10 minutes. Fix: the decks set `optran 1 1 1 100n 400u 0`, a 400 us transient from the
-nodeset when the iterations fail; the same point then settled at VREF 0.842 V, VOUT 1.195 V
-in 12 s. The windows still void a dead point.
+**Operating points away from the nodeset's supply and temperature failed.** With the new
+reference, Newton from the 27 C nodeset failed at −40 C, and from the 3.3 V nodeset at 2.7
+and 3.6 V (tt, lineload's first point), in the schematic and the extracted netlists alike;
+gmin and source stepping failed too, and ngspice's default 10 us transient fallback, started
+from the failed iterate, ended on a dead regulator (VOUT 0 V) and then ran for over ten
+minutes. A 400 us transient fallback from the same start stopped with 'timestep too small'.
+Fix: the decks set `optran 1 0 0 20n 120u 10u`: where Newton misses, the operating point is
+the end of a 120 us transient whose sources ramp from zero over 10 us, the same ramp that
+the nodesets come from (tt, −40 C, 3.3 V: VREF 0.842 V, VOUT 1.196 V; tt, 27 C, 2.7 V:
+0.811 V, 1.201 V; about 45 s each on the extracted netlists). The windows still void a dead
+point.
 
 **The 10 ms start-up ramp stalled as the reference started.** At tt, 27 C the slow ramp
 stopped at VIN = 0.86 V ('timestep too small', node vin) with a largest step of 2 us. Fix:
