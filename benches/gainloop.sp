@@ -16,8 +16,13 @@ rt3 0 t3 1k
 rt2 0 t2 1k
 rt1 0 t1 1k
 rt0 0 t0 1k
-.nodeset v(vref)=0.9 v(fbo)=0.9 v(xgain.vtop)=2.2 v(vout)=1.2 v(vsref)=1.2
+.param tdeck=27
+.include benches/nodeset_gainloop.inc
 .control
+* NODESET AT THE DECK'S TEMPERATURE
+alterparam tdeck = $temp
+reset
+
 * where Newton misses from the nodeset, the operating point comes from a 10 us supply ramp
 optran 1 0 0 20n 120u 10u
 setplot const
