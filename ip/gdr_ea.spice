@@ -1,70 +1,54 @@
-* gdr_ea - Geodrop error amplifier: NMOS-input folded cascode (IHP SG13G2, sg13_hv only)
-* Pins: VIN  supply 2.7-3.6 V          GND  ground / substrate
-*       INP  VSENSE (regulator output, sensed at the load)   INN  VSREF (1.20 V reference)
-*       IBE  bias input: 4.0 uA sourced into this pin from the bias block's PMOS mirror
-*       RDY  VIN/GND level: low = G held at VIN (pass off), high = regulate
-*       G    pass gate (output)          CX   compensation node
-* Polarity: G rises when INP rises (the pass PMOS inverts, so the loop is negative feedback).
-* Compensation: DIRECT MILLER. CX is the output node G (through a 0.2 kOhm rhigh link, no ideal short);
-*   the Miller capacitor and its nulling resistor are in gdr_pass (VOUT -> CX). Cascode (Ahuja)
-*   compensation was tried and rejected: with 100 pF load and a few-uA cascode the inner loop
-*   VOUT -> Cc -> cascode -> G -> pass rings near 6 MHz (gain peaking above 0 dB).
-* Current: 4 (IBE diode) + 2 x 8 (folding sources, carry the 8 uA tail) + 3 x 0.5 (bias legs)
-*   = 23.5 uA at tt, 3.3 V, 27 C (budget 24 uA). Slew current into G is 8 uA either way.
 .subckt gdr_ea VIN GND INP INN IBE RDY G CX
-* ---- bias: every current is derived from the 4 uA into IBE ----
-* IBE diode, 4 uA, W/L = 20 (moderate inversion): low VGS so the wide tail copy has a small Vdsat; L=2u for matching
-xmb0 IBE IBE GND GND sg13_hv_nmos w=40u l=2u ng=4 m=1
-* Tail, 2 x diode = 8 uA. Wide (W/L = 40, Vdsat ~0.1 V): its drain sits at only 0.31 V at ss, -40 C, 2.7 V
-xmt  TAIL IBE GND GND sg13_hv_nmos w=80u l=2u ng=8 m=1
-* NMOS-to-PMOS re-mirror: 1/8 of the diode = 0.5 uA into the PMOS diode that sets VBP
-xmb1 VBP IBE GND GND sg13_hv_nmos w=5u l=2u ng=1 m=1
-* PMOS diode, 1/16 of the folding sources -> 8 uA in each of xm3/xm4
-xmb2 VBP VBP VIN VIN sg13_hv_pmos w=10u l=1u ng=1 m=1
-* PMOS cascode bias (VBPC): 0.5 uA sink from the diode
-xmb3 VBPC IBE GND GND sg13_hv_nmos w=5u l=2u ng=1 m=1
-* PMOS diode at the same current density as the cascodes xm5/xm6 (160u/2u at 4 uA)
-xmb4 VBPC VBPC PS4 VIN sg13_hv_pmos w=20u l=2u ng=2 m=1
-* Triode PMOS, 1/20 of xmb4's W/L: drops 0.16-0.22 V (tracks 4-6 kT/q), the VSD given to the folding
-*   sources; keeps them saturated but leaves G room up to VIN - 0.41 V (light load, ff, 125 C)
+
+* BIAS
+* IBE sinks the bias current from this diode, so every current of the amplifier scales with it
+xmb2 IBE IBE VIN VIN sg13_hv_pmos w=80u l=1u ng=8 m=1   ; half the folding sources' W/L: 2 x IBE in each
+xmb1 NB IBE VIN VIN sg13_hv_pmos w=10u l=1u ng=1 m=1   ; IBE/8 into the tail's diode
+xmb0 NB NB GND GND sg13_hv_nmos w=5u l=2u ng=1 m=1   ; Vdsat about 0.1 V for the wide tail copy
+xmt TAIL NB GND GND sg13_hv_nmos w=80u l=2u ng=8 m=1   ; 16 x xmb0 = 2 x IBE
+xmb3 VBPC NB GND GND sg13_hv_nmos w=5u l=2u ng=1 m=1   ; 1:1 leg for the PMOS cascode bias
+xmb4 VBPC VBPC PS4 VIN sg13_hv_pmos w=20u l=2u ng=2 m=1   ; current density of xm5, xm6
+* Triode PMOS, 1/20 of xmb4's W/L: drops 0.16-0.22 V, the VSD of the folding sources, and
+* leaves G room up to VIN - 0.41 V at light load, ff, 125 C.
 xmb5 PS4 VBPC VIN VIN sg13_hv_pmos w=1u l=2u ng=1 m=1
-* NMOS cascode bias (VBNC): 0.5 uA from the VBP mirror
-xmb6 VBNC VBP VIN VIN sg13_hv_pmos w=10u l=1u ng=1 m=1
-* NMOS diode at the same current density as the cascodes xm9/xm10 (12u/1u at 4 uA)
-xmb7 VBNC VBNC NS7 GND sg13_hv_nmos w=1.5u l=1u ng=1 m=1
-* Triode NMOS, long: sets ~0.3 V on the mirror devices xm7/xm8 (their Vdsat is ~0.2 V)
-xmb8 NS7 VBNC GND GND sg13_hv_nmos w=0.5u l=8u ng=1 m=1
-* ---- input pair, 4 uA each at 1.2 V common mode ----
-* W/L = 4 (moderate inversion): gm ~40 uS so gm/Cc ~1.6 MHz with a 4 pF Cc that keeps G slew > 1 V/us;
-*   VGS still leaves 0.31 V on the tail at ss, -40 C, 2.7 V. INP side feeds the mirror diode side.
-xm1 FP INP TAIL GND sg13_hv_nmos w=4u l=1u ng=1 m=1
-* INN side feeds the output side (INP up -> less current in xm2 -> more into G -> G up)
-xm2 FN INN TAIL GND sg13_hv_nmos w=4u l=1u ng=1 m=1
-* ---- folding PMOS sources, 8 uA each (4 uA to the input device, 4 uA to the cascode branch) ----
-* W/L = 160 (IC ~1): saturated at the 0.16-0.22 V VSD set by xmb5; L=1u keeps the area moderate
-xm3 FP VBP VIN VIN sg13_hv_pmos w=160u l=1u ng=16 m=1
-xm4 FN VBP VIN VIN sg13_hv_pmos w=160u l=1u ng=16 m=1
-* ---- PMOS cascodes, 4 uA ----
-* W/L = 80 for a small Vdsat at the top of the G swing; L=2u for gain there (EA gain 53 dB at
-*   ff, 125 C, 3.6 V, 0.1 mA where G = VIN - 0.41 V)
-xm5 DP VBPC FP VIN sg13_hv_pmos w=160u l=2u ng=16 m=1
+xmb6 VBNC IBE VIN VIN sg13_hv_pmos w=10u l=1u ng=1 m=1   ; IBE/8 for the NMOS cascode bias
+xmb7 VBNC VBNC NS7 GND sg13_hv_nmos w=1.5u l=1u ng=1 m=1   ; current density of xm9, xm10
+xmb8 NS7 VBNC GND GND sg13_hv_nmos w=0.5u l=8u ng=1 m=1   ; triode, 0.3 V on the mirror devices xm7, xm8
+
+* INPUT PAIR
+xm1 FP INP TAIL GND sg13_hv_nmos w=40u l=1u ng=4 m=1   ; W/L 40, weak inversion: gm = IBE/(n UT) against the 8 pF Cc
+xm2 FN INN TAIL GND sg13_hv_nmos w=40u l=1u ng=4 m=1   ; INP up takes current from FP, so G rises
+
+* FOLDING SOURCES
+xm3 FP IBE VIN VIN sg13_hv_pmos w=160u l=1u ng=16 m=1   ; 2 x IBE, saturated at the VSD set by xmb5
+xm4 FN IBE VIN VIN sg13_hv_pmos w=160u l=1u ng=16 m=1
+
+* CASCODES AND MIRROR
+xm5 DP VBPC FP VIN sg13_hv_pmos w=160u l=2u ng=16 m=1   ; small Vdsat at the top of the G swing
 xm6 G VBPC FN VIN sg13_hv_pmos w=160u l=2u ng=16 m=1
-* ---- NMOS low-voltage cascode mirror, 4 uA ----
-* Cascodes W/L = 12: G can go down to ~0.6 V (needs 1.3 V at 5 mA, 2.7 V, ss, -40 C)
-xm9  DP VBNC NBP GND sg13_hv_nmos w=12u l=1u ng=1 m=1
-xm10 G  VBNC NBN GND sg13_hv_nmos w=12u l=1u ng=1 m=1
-* Mirror devices, L=4u for output resistance and matching; gate on the diode-side cascode drain DP
-xm7 NBP DP GND GND sg13_hv_nmos w=12u l=4u ng=1 m=1
+xm9 DP VBNC NBP GND sg13_hv_nmos w=12u l=1u ng=1 m=1   ; G down to 0.6 V (1.3 V needed at 5 mA, ss, -40 C, 2.7 V)
+xm10 G VBNC NBN GND sg13_hv_nmos w=12u l=1u ng=1 m=1
+xm7 NBP DP GND GND sg13_hv_nmos w=12u l=4u ng=1 m=1   ; long for output resistance and matching
 xm8 NBN DP GND GND sg13_hv_nmos w=12u l=4u ng=1 m=1
-* ---- start-up hold and weak pull-up ----
-* RDY hold switch: RDY low -> G within 20 mV of VIN against the EA's full 8 uA sink (sees full VIN on its gate)
-xms G RDY VIN VIN sg13_hv_pmos w=4u l=0.5u ng=1 m=1
-* Weak always-on pull-up: one 0.3u/1200u grounded-gate PMOS = 4000 squares, ~50 MOhm near VIN,
-*   8-25 nA: pulls G to VIN with no bias, high enough not to load the EA output (gain > 53 dB).
-*   One long gate, not a stack of 8 x 150u: a stack's inner nodes float once a device turns
-*   off, and in the start-up transient one was driven to -10 V and stalled the simulation.
-xmu1 G GND VIN VIN sg13_hv_pmos w=0.3u l=1200u ng=1 m=1
-* ---- compensation node ----
-* Direct Miller: CX = G through a 0.2 kOhm rhigh link (4u x 0.5u); in series with Rz of gdr_pass
-xrl G CX GND rhigh w=4u l=0.5u b=0 m=1
+
+* RELEASE BOOST
+* A second pair sees the same input and is off while the loop is settled: its INP side carries
+* half of its tail, and a source of 0.6 of the tail holds node BZ at VIN. Once VSENSE runs
+* 10 to 20 mV above VSREF, the excess over that source flows in the diode xmz and is copied
+* 16 times into G. The small-signal loop never sees it.
+xmzt BT NB GND GND sg13_hv_nmos w=20u l=2u ng=2 m=1   ; 4 x xmb0 = IBE/2, tail of the boost pair
+xmza BZ INP BT GND sg13_hv_nmos w=20u l=1u ng=2 m=1   ; weak inversion for a sharp threshold
+xmzb VIN INN BT GND sg13_hv_nmos w=20u l=1u ng=2 m=1
+xmzc BZ IBE VIN VIN sg13_hv_pmos w=24u l=1u ng=2 m=1   ; 0.6 of the boost tail: sets the threshold
+xmz BZ BZ VIN VIN sg13_hv_pmos w=2u l=1u ng=1 m=1
+xmzo G BZ VIN VIN sg13_hv_pmos w=32u l=1u ng=4 m=1   ; 16 x xmz, up to about 9 uA into G at tt
+
+* START-UP HOLD
+xms G RDY VIN VIN sg13_hv_pmos w=4u l=0.5u ng=1 m=1   ; G within 20 mV of VIN against the full folding current
+* One long gate, not a stack: a stack's inner nodes float once a device turns off, and one was
+* driven to -10 V in the start-up transient and stalled the simulation.
+xmu1 G GND VIN VIN sg13_hv_pmos w=0.3u l=1200u ng=1 m=1   ; 50 MOhm, 8-25 nA: no bias means no pass current
+
+* COMPENSATION NODE
+xrl G CX GND rhigh w=4u l=0.5u b=0 m=1   ; direct Miller: CX is G through 0.2 kOhm, in series with Rz
 .ends gdr_ea
