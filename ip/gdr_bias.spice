@@ -25,8 +25,8 @@ xms_b IBE IREF S1M VIN sg13_hv_pmos w=8u l=10u ng=1 m=6
 * READY SENSE
 xmr_a R1M IREF VIN VIN sg13_hv_pmos w=2u l=10u ng=1 m=1   ; 1 unit = 0.5 uA
 xmr_b RS IREF R1M VIN sg13_hv_pmos w=8u l=10u ng=1 m=1
-* Rpd is rhigh like R1 of the reference, and the trip of xmq_n follows VSG(MR) in TC, so RDY
-* trips near half of the actual IREF at every corner.
+* RS sits at 1.1 V at full IREF and xmq_n trips near 0.55 V, so RDY rises near half of IREF;
+* the rhigh sheet moves that point by up to 25 %.
 xrpd_1 RS rp_1 GND rhigh w=1u l=100u b=0 m=1   ; 15 units, 2.2 MOhm: RS at 1.1 V at full IREF
 xrpd_2 rp_1 rp_2 GND rhigh w=1u l=100u b=0 m=1
 xrpd_3 rp_2 rp_3 GND rhigh w=1u l=100u b=0 m=1
