@@ -38,7 +38,7 @@ xm1 d1 VREF tail tail sg13_hv_pmos w=40u l=4u     ; 160 um^2: offset and 1/f noi
 xm2 X FBI tail tail sg13_hv_pmos w=40u l=4u       ; matched to xm1, own well at the tail
 xm3 d1 d1 GND GND sg13_hv_nmos w=4u l=8u          ; mirror load diode, long for matching and noise
 xm4 X d1 GND GND sg13_hv_nmos w=4u l=8u           ; mirror load output: X is the high-gain node
-xcx X GND cap_cmim w=44u l=44u                    ; ~2.9 pF: dominant pole at X, gain-loop PM ~60 deg
+xcx X GND cap_cmim w=66u l=66u                    ; 6.5 pF, dominant pole at X: the VTOP pole (divider 0.7 uA) sits near 0.6 MHz
 
 * OUTPUT STAGE
 xmno dp X sl GND sg13_hv_nmos w=2u l=2u           ; X up -> more current -> VTOP up

@@ -265,7 +265,7 @@ proc mim {name w ncol top x y} {
     return $x1
 }
 set ybase [expr {$chantop + 4.0}]
-set x [mim xcx 22 2 X 2.0 $ybase]
+set x [mim xcx 22 3 X 2.0 $ybase]
 set x [mim xcs 30 2 VSREF [expr {$x + 3.0}] $ybase]
 
 # ---- RHIGH STRING: A SERPENTINE UP THE LEFT HALF AND DOWN THE RIGHT ----
