@@ -66,11 +66,11 @@ CROSS_BENCHES := trim tempco startup loop gainloop loadstep lineload iq refdead
 crossings: layout
 	@mkdir -p build/crossings
 	@for c in ss_bcs ff_wcs ff_hot_2v7; do \
-	  signoff sim benches/crossings/gdr_ref.toml ref_block --corner $$c --samples 0 | tee -a build/crossings/gdr_ref.log; \
-	  signoff sim benches/crossings/gdr_ref.toml ref_dead --corner $$c --samples 0 | tee -a build/crossings/gdr_ref.log; \
-	  signoff sim benches/crossings/gdr_gain.toml gain_block --corner $$c --samples 0 | tee -a build/crossings/gdr_gain.log; \
+	  signoff sim benches/crossings/gdr_ref.toml ref_block --corner $$c --samples 0 -j 2 | tee -a build/crossings/gdr_ref.log; \
+	  signoff sim benches/crossings/gdr_ref.toml ref_dead --corner $$c --samples 0 -j 2 | tee -a build/crossings/gdr_ref.log; \
+	  signoff sim benches/crossings/gdr_gain.toml gain_block --corner $$c --samples 0 -j 2 | tee -a build/crossings/gdr_gain.log; \
 	  for b in $(CROSS_BENCHES); do \
-	    signoff sim benches/crossings/geodrop.toml $$b --corner $$c --samples 0 | tee -a build/crossings/geodrop.log; \
+	    signoff sim benches/crossings/geodrop.toml $$b --corner $$c --samples 0 -j 2 | tee -a build/crossings/geodrop.log; \
 	  done; \
 	done
 
