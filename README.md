@@ -5,10 +5,13 @@ only, for an sg13_lv core domain: 2.7 to 3.6 V in, -40 to 125 C, 0.1 to 5 mA int
 with a 30 mV peak-to-peak output window over temperature after one trim at 27 C. Its
 technique is self temperature compensation: the gain stage's feedback divider is two
 diode-connected PMOS devices on opposite sides of their zero-temperature-coefficient point,
-so that the divider's ratio moves with temperature and cancels the drift of a
-threshold-referenced reference; a ratio tap of that flat voltage, with six trim bits, is the
-1.20 V reference of a folded-cascode error amplifier around the PMOS pass device. This is a
-first cut: all five blocks are hand-written SPICE, no block is drawn yet.
+so that the divider's ratio moves with temperature and cancels the drift of the reference.
+The reference has no resistor in its current path: its overdrive is proportional to
+absolute temperature, set by a weak-inversion pair and a PMOS self-cascode. A ratio tap of
+the flat VTOP, with six trim bits, is the 1.20 V reference of a folded-cascode error
+amplifier around the PMOS pass device. The reference and the gain stage are drawn in Magic
+from the kit's device generators; every bench simulates their extracted netlists, and the
+bias generator, error amplifier and pass device stay schematic.
 
 ## Block diagram
 
@@ -17,7 +20,7 @@ first cut: all five blocks are hand-written SPICE, no block is drawn yet.
        │                 │                      │                 │              │
  ┌─────┴─────┐ IREF ┌────┴─────┐ IBG, RDY ┌─────┴────────────┐ ┌──┴───────┐ G ┌───┴──────┐
  │ gdr_ref   ├─────►│ gdr_bias ├─────────►│ gdr_gain         │ │ gdr_ea   ├──►│ gdr_pass ├──► VOUT
- │ VREF 0.9V │      │ mirrors, │ IBE, RDY │ amp -> VTOP 2.19V│ │ folded   │ CX│ PMOS +   │    │
+ │ VREF 0.81V│      │ mirrors, │ IBE, RDY │ amp -> VTOP 1.90V│ │ folded   │ CX│ PMOS +   │    │
  │ + start-up│      │ RDY      ├────┐     │ MP1 above ZTC    │ │ cascode  │◄──┤ Cc, Rz   │    │
  │           ├── VREF ────────────────────► MP2 below ZTC    │ │          │   └──────────┘    │
  └───────────┘                      │     │ ratio tap, trim  ├─► INN      │                   │
@@ -29,11 +32,11 @@ first cut: all five blocks are hand-written SPICE, no block is drawn yet.
 
 | file | block |
 |---|---|
-| `ip/gdr_ref.spice` | threshold-referenced reference, VREF = (Rx/R1)·VSG(MR), of the form a + b·abs(Vtp); static start-up |
-| `ip/gdr_bias.spice` | mirrors IREF into IBG (2 uA) and IBE (4 uA); RDY once IREF is above half |
-| `ip/gdr_gain.spice` | PMOS-input amplifier, current-limited PMOS output stage, divider MP1/MP2, 6-bit ratio tap with scaled switches, RDY hold and soft start of VSREF |
-| `ip/gdr_ea.spice` | NMOS-input folded cascode, INP = VSENSE, INN = VSREF; G held at VIN while RDY is low; weak always-on pull-up |
-| `ip/gdr_pass.spice` | pass PMOS sized by its light-load gm; Miller Cc with Rz |
+| `ip/gdr_ref.spice` | VREF = abs(Vtp) + an overdrive proportional to T, from a weak-inversion pair and a PMOS self-cascode, no resistor; static start-up; drawn in `layout/gdr_ref.tcl` |
+| `ip/gdr_bias.spice` | IREF into a PMOS diode; IBG 2 uA; IBE sunk as ΔVGS/R less a copy of IREF; RDY once IREF is above half |
+| `ip/gdr_gain.spice` | PMOS-input amplifier, current-limited PMOS output stage, divider MP1/MP2, 6-bit ratio tap with scaled switches, RDY hold and soft start of VSREF; drawn in `layout/gdr_gain.tcl` |
+| `ip/gdr_ea.spice` | NMOS-input folded cascode in weak inversion, INP = VSENSE, INN = VSREF; release boost into G; G held at VIN while RDY is low; weak always-on pull-up |
+| `ip/gdr_pass.spice` | pass PMOS sized by its light-load gm; Miller Cc 8 pF with Rz 4.6 kOhm |
 | `ip/geodrop.spice` | top level: `geodrop VIN VOUT VSENSE GND T5 T4 T3 T2 T1 T0` |
 
 ## Results
@@ -79,54 +82,53 @@ for the design review's findings (R3, R6, R8); stretch rows are printed and gate
 
 ## Commands
 
-    make typical     # the main job at the typical corner: every bench at tt, no mismatch
     make test        # the tests: pytest, then `signoff run` whole on each signoff/*.toml
+    make typical     # every bench of signoff/geodrop.toml at the typical corner, no mismatch
+    make layout      # the drawn blocks' GDS in build/gds/, with the LU.b and wide-line figures
+    make extract     # their extracted netlists in build/extracted/
+    make nodeset     # the benches' starting points, after any change of a block or a layout
+    make crossings   # the crossing corners, outside CI; logs in build/crossings/
 
 `signoff` is a tool this project needs (installed on the design machine, not part of the
 project): it runs the project's benches at the typical, slow and fast corners and in
-fixed-seed mismatch, and holds each figure to the specification's locked limits. Only its
-last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed
-stands in `signoff/pending`, which lists every row and part not yet met or built, with its
-best figure and reason. `.ci/run` installs what it uses, runs `make test`, prints
-`signoff/pending`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. On a clean clone with an
-empty HOME, on 8 cores, it took 15 min (2026-12-25, commit 61f484a; the `signoff run` part
-904 s; 16 min at commit 1639d5d) and ended `SIGNOFF OPEN`, with the same figures as the results table above. The
-mismatch runs of trim and tempco simulate only the mid and the computed code, which keeps
-CI near that time.
+fixed-seed mismatch, holds each figure to the specification's locked limits, and for the
+drawn blocks runs DRC, LVS and extraction. Only its last line `SIGNOFF PASS` means signed
+off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which
+lists every row and part not yet met or built, with its best figure and reason. `.ci/run`
+installs what it uses, runs `make test` (which builds the layouts first), prints
+`signoff/pending`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
-Other targets: `make nodeset` (regenerates `benches/nodeset.inc`, the benches' starting
-point, after a change of any block's nets), `make ztc` and `make vtop` (the two design
-benches and their plots; they need `python3 -m pip install matplotlib==3.10.1`).
+The configurations are `signoff/geodrop.toml` (kind models: every locked row on the whole
+regulator, with the drawn blocks extracted), `signoff/gdr_ref.toml` and
+`signoff/gdr_gain.toml` (kind analog: DRC, LVS and one row on the block alone, with a planted
+fault each). The nodesets name the extracted netlists' nets, so a layout change needs
+`make nodeset` before the benches run. `make plots` redraws the plots below (it needs
+`python3 -m pip install matplotlib==3.10.1`).
 
 ## Design plots
 
-![sg13_hv PMOS diode current against VSG at -40, 27 and 125 C](docs/plots/ztc.png)
+![sg13_hv PMOS diode current against VSG at -40, 27 and 125 C](doc/plots/ztc.png)
 
 The divider's two PMOS sizes as diodes at -40, 27 and 125 C (`benches/design/ztc.sp`,
-generator `docs/plots/ztc.py`, typical models, the same `make plots` run as below): the
-curves of each size cross at its ZTC point, 1.26 V for MP2's 10u/6u and 1.24 V for MP1's
-2u/7.5u. At the typical operating point MP2 runs at VSG = 0.90 V, below its ZTC point, and
-MP1 at 1.29 V, above it, both at 1.45 uA.
+generator `doc/plots/ztc.py`, typical models).
 
-![VOUT against temperature at the trimmed code](docs/plots/tempco.png)
+![VOUT against temperature at the trimmed code](doc/plots/tempco.png)
 
-VOUT at the trimmed code (32 at typical) from -40 to 125 C, 3.3 V, 1 mA
-(`benches/design/vtop.sp`, generator `docs/plots/vtop.py`, run with `make plots` on
-2026-12-25 at the circuit of commit 329daf1): 3.65 mV peak-to-peak. The same
-run gives VTOP 2.181 / 2.185 / 2.178 V and VREF 0.932 / 0.900 / 0.839 V at -40 / 27 /
-125 C (`docs/plots/vtop.png`): the reference falls 93 mV and the divider holds VTOP within
-7 mV. The first tempco figure at typical, from the tempco bench's production trim, was
-13.75 mV (`signoff sim signoff/geodrop.toml tempco --corner tt`, reference MR width
-2.0 um); with the reference's TC set to the divider's balance (MR width 2.14 um) it is
-3.43 mV, 21.9 mV worst of 30 mismatch samples. In the whole run named under Results (commit
-329daf1) the tempco bench gives 3.65 mV at tt, 23.2 mV worst of the 30 tt mismatch samples,
-and 37.9 mV at ff_hot and 23.9 mV at ss_cold: the divider's balance is set at tt only
-(`docs/design-notes.md`).
+VOUT at the trimmed code from -40 to 125 C, 3.3 V, 1 mA, and each node's change from 27 C
+(`doc/plots/vtop.png`), from the tempco bench at tt (`signoff sim signoff/geodrop.toml
+tempco --corner tt --samples 0`, generator `doc/plots/vtop.py`, extracted core).
+
+![the drawn reference](doc/plots/gdr_ref_layout.png)
+
+![the drawn gain stage](doc/plots/gdr_gain_layout.png)
+
+The drawn blocks (`make layout-plot`, generator `layout/png.py`).
 
 ## Documents
 
-- `docs/design-notes.md`: each design failure met, its cause and fix.
-- `docs/review.md`: the design review's findings R1 to R8, the bench, row or test covering
-  each, and its status.
-- `signoff/geodrop.toml`: benches, cells and the project's own rows; it includes the
-  locked limits `signoff/geodrop.limits.toml`.
+- `doc/blocks.md`: how each block works.
+- `doc/benches.md`: what each bench does.
+- `doc/design-notes.md`: each design failure met, its cause and fix, and the crossing runs.
+- `doc/design_review.rst`: every review finding with its severity, fix and covering bench,
+  row or run.
+- `signoff/pending`: what is not yet met or built.

@@ -59,3 +59,44 @@ RA0 = 78 and RB0 = 156 units and eps = 0.0067, the switch resistance as a share 
 segment. Each switch is scaled with its segment, PMOS at the upper end and NMOS at the lower,
 where their gate drive is largest. RDY low holds VSREF at GND; released, VSREF rises on a
 5.4 pF cap_cmim against the tap's resistance.
+
+## gdr_bias
+
+IREF enters a PMOS self-cascode diode: each unit is a lower device with a four times wider
+upper one on the same gate, which holds the lower device at a small VSD and gives nearly a
+cascode's output resistance with 0.3 V of headroom and no bias branch of its own. Four units
+source IBG (2 uA) into the gain stage.
+
+IBE is sunk from the error amplifier's PMOS diode. It is the ΔVGS of two NMOS devices at a
+density ratio of 24, across an 8.3 kOhm rppd resistor, driven by a 1 uA copy of IREF, less a
+3 uA copy of IREF. The ΔVGS part rises with absolute temperature and follows IREF only by
+the log of its value; the subtracted copy steepens the temperature slope. The count of
+subtracted units (six) is the shaping knob. It was set while IREF still followed the rhigh
+sheet; the reference's current now follows mobility times T squared, and the error
+amplifier's unity-gain window is not held (see `signoff/pending`).
+
+RDY comes from a one-unit copy of IREF into 2.2 MOhm of rhigh: an NMOS at that node trips
+near 0.55 V against a weak pull-up, so RDY rises near half of IREF, and an inverter drives it
+at VIN or GND level. With no IREF the pull-up holds RDY low.
+
+## gdr_ea
+
+An NMOS-input folded cascode in unity gain: INP is VSENSE and INN is VSREF, so VOUT rising
+raises G and the PMOS pass device turns down. Every current is a multiple of IBE: the
+folding sources carry twice IBE, the tail twice IBE. The input pair is wide (W/L 40) and runs
+in weak inversion, so its gm is IBE/(n·UT) against the 8 pF Miller capacitor. Compensation is
+direct Miller from VOUT to G, through Rz in gdr_pass and a 0.2 kOhm link in this block.
+
+A release boost is a second, smaller pair on the same inputs. At rest its INP side carries
+half its tail against a source of 0.6 of the tail, so its output node sits at VIN and the
+boost is off; once VSENSE runs 10 to 20 mV above VSREF, the excess flows in a diode and is
+copied sixteen times into G. The small-signal loop never sees it. RDY low holds G at VIN,
+and a 0.3u/1200u grounded-gate PMOS pulls G up with no bias at all, so an unbiased amplifier
+leaves the pass device off.
+
+## gdr_pass
+
+The pass PMOS (1000u/0.5u) is sized by its light-load gm, not by its drive: at 0.1 mA and
+125 C its gm keeps the output pole near 2 MHz, and 5 mA at ss, −40 C, 2.7 V needs G at
+1.6 V. Cc is 8 pF, about eight times the pass gate's capacitance, which lifts the light-load
+pole toward gm/CL; Rz of 4.6 kOhm puts a left-half-plane zero near 5 MHz at light load.

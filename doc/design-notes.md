@@ -72,6 +72,39 @@ work: IBE shaped in gdr_bias as in the second reference paper (section II.1: a P
 and a subtraction that cancels the resistor's process spread) and a larger light-load
 gm of the pass device. Only one attempt is recorded; the row stands in signoff/pending.
 
+**The gain-stage loop lost its margin with the smaller divider current.** With the new
+reference the divider carries 0.7 uA instead of 1.45 uA, and the drawn gain stage adds about
+100 fF at VTOP, so the pole at VTOP fell near 0.6 MHz: gain_stage_phase_margin read 37.3 to
+42.0 deg at tt, −40 to 125 C (unity gain near 0.45 MHz; `signoff sim signoff/geodrop.toml
+gainloop --corner tt --samples 0`, extracted core). Fix: the dominant capacitor at X from
+2.9 to 6.5 pF (a 3 by 3 array of the drawn 22 um units): 57.5 to 59.8 deg, unity gain near
+0.24 MHz; startup_time at tt, −40 C rose from 34.6 to 37.9 us.
+
+**The load release was set by the error amplifier's gm, not its slew.** At ss_cold, 125 C a
+100 mV error moved the first cut's moderate-inversion pair by only 3.6 uA, so G rose at
+0.36 to 0.63 V/us and the output peaked at 1.3123 V. Fix: a wide input pair in weak
+inversion against an 8 pF Cc, and a release boost, a second pair that is off while the loop
+is settled and copies sixteen times its excess into G once VSENSE runs 10 to 20 mV above
+VSREF. Without the boost the new compensation alone gave 1.322 V; with it 1.2474, 1.2726
+and 1.2663 V at tt, ss_cold and ff_hot (scratch runs of the loadstep bench with the first-cut
+reference, schematic).
+
+**A second crossing of the regulator loop at 16 to 20 MHz.** With 8 pF, the wide pair and Rz
+of 5.8 to 7.6 kOhm, the loop gain above the zero stayed flat near gm·Rz (0.5 to 0.7) and
+crossed 0 dB again at 5 mA, −40 C with 4 to 37 deg of margin. Fix: Rz 4.6 kOhm (gm·Rz about
+0.35).
+
+**IBE from a copy of IREF held neither temperature nor process.** ΔVGS over an rppd resistor
+alone rose 1.46 times from −40 to 125 C, against about 1.7 needed, and spread +20/−14 % over
+the corners. Attempt 2 at loop_unity_gain: a 3 uA copy of IREF subtracted from it, 1.57
+times and +10/−11 % with the first cut's reference. With the new reference, whose current
+follows mobility times T squared, the subtraction takes out more at 125 C than it was set for:
+the unity-gain frequency reads 1.18 to 1.60 MHz at tt, 0.95 to 1.25 MHz at ss_cold and 1.46
+to 2.01 MHz at ff_hot (`signoff sim signoff/geodrop.toml loop --corner C`, extracted core),
+while the phase margin is 56.3 deg or more everywhere. gm/Cc moves with the rppd sheet and
+the MIM capacitance in the same direction at each corner, so holding the window would need a
+current that follows R·C; the row stays in signoff/pending.
+
 **The trimmed window over temperature missed at the slow and fast corners.** The tempco
 bench (production trim at 27 C, then -40 to 125 C) gives 3.65 mV at tt but 37.9 mV at
 ff_hot (code 32) and 23.9 mV at ss_cold (code 28), whole run at commit 329daf1; with
