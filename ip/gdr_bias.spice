@@ -19,8 +19,8 @@ xmp_b NA IREF P1M VIN sg13_hv_pmos w=8u l=10u ng=1 m=2
 xmna NA NA GND GND sg13_hv_nmos w=20u l=2u ng=1 m=1   ; weak inversion at 1 uA
 xmnb IBE NA NS GND sg13_hv_nmos w=480u l=2u ng=24 m=1   ; 24 x xmna: dVGS about 50 mV at 5.8 uA
 xrs NS GND GND rppd w=0.5u l=16u b=0 m=1   ; RS, 8.3 kOhm: rppd for its small sheet spread and TC
-xms_a S1M IREF VIN VIN sg13_hv_pmos w=2u l=10u ng=1 m=6   ; 6 units = 3 uA subtracted, the shaping knob
-xms_b IBE IREF S1M VIN sg13_hv_pmos w=8u l=10u ng=1 m=6
+xms_a S1M IREF VIN VIN sg13_hv_pmos w=2u l=10u ng=1 m=4   ; 4 units = 2 uA subtracted, the shaping knob
+xms_b IBE IREF S1M VIN sg13_hv_pmos w=8u l=10u ng=1 m=4
 
 * READY SENSE
 xmr_a R1M IREF VIN VIN sg13_hv_pmos w=2u l=10u ng=1 m=1   ; 1 unit = 0.5 uA

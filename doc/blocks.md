@@ -69,9 +69,9 @@ source IBG (2 uA) into the gain stage.
 
 IBE is sunk from the error amplifier's PMOS diode. It is the ΔVGS of two NMOS devices at a
 density ratio of 24, across an 8.3 kOhm rppd resistor, driven by a 1 uA copy of IREF, less a
-3 uA copy of IREF. The ΔVGS part rises with absolute temperature and follows IREF only by
+2 uA copy of IREF. The ΔVGS part rises with absolute temperature and follows IREF only by
 the log of its value; the subtracted copy steepens the temperature slope. The count of
-subtracted units (six) is the shaping knob. It was set while IREF still followed the rhigh
+subtracted units (four) is the shaping knob. It was set while IREF still followed the rhigh
 sheet; the reference's current now follows mobility times T squared, and the error
 amplifier's unity-gain window is not held (see `signoff/pending`).
 

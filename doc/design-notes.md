@@ -105,6 +105,21 @@ while the phase margin is 56.3 deg or more everywhere. gm/Cc moves with the rppd
 the MIM capacitance in the same direction at each corner, so holding the window would need a
 current that follows R·C; the row stays in signoff/pending.
 
+**The release peak crossed 1.32 V at ss_cold, 125 C.** The whole run at commit 5fa61e8 gave
+1.3269 V there (release_overshoot): with the new reference, IREF rises faster with
+temperature than the subtraction in gdr_bias was set for, so IBE, and with it the error
+amplifier's gm and the boost, fell at the hot corner. Fix: 2 uA of IREF subtracted instead
+of 3 uA (4 units): 1.3160 V at ss_cold, 125 C (`signoff sim signoff/geodrop.toml loadstep
+--corner ss_cold --samples 0`), while the phase margin at ff_hot, 0.1 mA, 125 C fell from
+56.3 to 52.5 deg (loop bench) and the unity-gain frequency at ff_hot rose to 1.73 to 2.50 MHz.
+
+**The dead-state run stopped at ff_hot.** In the same whole run, refdead at ff_hot failed
+('Transient op failed, timestep too small'): from the dead nodeset Newton failed and ngspice's
+fallback transient of 10 us in 100 ns steps did not finish. Fix: `optran 1 1 1 10n 50u 0` in
+refdead.sp, a 50 us fallback in 10 ns steps; the same case then read VREF 0.6995 V and VOUT
+1.1279 V at 200 us (scratch copy of that run). A transient started by `uic` from the same
+values stopped at 1 ns.
+
 **The trimmed window over temperature missed at the slow and fast corners.** The tempco
 bench (production trim at 27 C, then -40 to 125 C) gives 3.65 mV at tt but 37.9 mV at
 ff_hot (code 32) and 23.9 mV at ss_cold (code 28), whole run at commit 329daf1; with
@@ -305,3 +320,33 @@ point at 3.6 V did not converge from its nodeset and the default 10 us transient
 before the start-up settled (VREF 0.831 V against 0.895 V), which read 70 mV/V of line
 sensitivity. Fix: `optran 1 1 1 100n 400u 0` in benches/ref_block.sp; settled, it reads
 0.11 mV/V there.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench and the regulator's benches, with
+`--samples 0`, at the corners of `benches/crossings/corners.toml`: ss_bcs (slow MOS, fast
+resistors and capacitors, 2.7 V, −40 C), ff_wcs (fast MOS, slow passives, 3.6 V, 125 C) and
+ff_hot_2v7 (fast MOS and passives, 125 C, 2.7 V). One pass was run on 2026-12-25 at commit
+5fa61e8 (extracted core); it was stopped during ff_wcs to free the cores for the whole run,
+so ff_wcs has only the blocks' rows and ff_hot_2v7 was not reached. Figures at ss_bcs:
+
+| bench | figure at ss_bcs | row |
+|---|---|---|
+| ref_block | 0.11 to 0.69 mV/V | line_sensitivity met |
+| ref_dead | 0.803 to 0.895 V | leaves_dead_state met |
+| gain_block | 1.102 V | vsref_mid_code met |
+| trim | mid code 1.2694 V, error 2.8 mV, spans 213.4 / 207.2 mV, step 6.77 mV, LSB 6.68 mV, VTOP 2.007 V | all met but vtop_spread |
+| tempco | 4.48 mV | temp_window met |
+| startup | reach 40.9 us (−40 C), peak 1.1974 V, reference 31.9 us | met |
+| loop | phase margin 58.0 deg worst, unity gain 1.35 to 1.76 MHz | met |
+| gainloop | 62.0 deg worst | met |
+| loadstep | undershoot 68.1 mV, release peak 1.3153 V (125 C) | met, 4.7 mV from the limit |
+| iq | 26.8 uA | met |
+| refdead | 0.8946 V | met |
+
+At ff_wcs the reference's line sensitivity was 0.29 to 0.31 mV/V, its dead-state run ended
+at 0.699 to 0.789 V, and the gain stage's block bench gave 1.357 V. The lineload deck failed
+at ss_bcs in that pass: its supply source was written as 3.3 V, so at a 2.7 V corner the
+sweeps started 0.6 V from the nodeset, and the fallback ramp of the second sweep ended dead.
+Fix: the source at the corner's vdd (ss_cold then read 1.32 mV). The slow-MOS, fast-passive
+crossing is where the trim's largest step and the release peak have least margin.
