@@ -176,8 +176,9 @@ Review of the resistor-free reference
        VOUT about 135 mV high.
      - serious
      - It is an unstable equilibrium: a transient started from it returns to 0.811 V. DC
-       benches start from the nodeset of a supply-ramp transient, and command benches from
-       their own supply-ramp solution, so no bench starts near it.
+       benches start from the nodeset of a supply-ramp transient at their own supply and
+       nearest temperature, and command benches from their own supply-ramp solution, so no
+       bench starts near it.
      - The recorded run (design notes); startup at 2.7 V at ss_cold.
    * - R20
      - VTOP spread ±5.8 % over process against the own row's ±4 %.
@@ -188,13 +189,17 @@ Review of the resistor-free reference
    * - R21
      - The largest trim step at ss is within 1 % of 7 mV, and mismatch may exceed it.
      - serious
-     - None yet beyond the re-centred tap; the 64-code sweep runs at the corners only.
-     - trim_step at every corner; the crossing runs of trim.
+     - The MSB's NMOS switch lengthened from 0.65 to 1 um, which brought the 31 to 32 step
+       back in line: largest step 6.77 mV at ss_cold and at the ss_bcs crossing. The 64-code
+       sweep is not run over mismatch samples.
+     - trim_step at every corner; the crossing run of trim at ss_bcs.
    * - R22
      - The gain stage's current limit tracks IBG, no longer the string's current.
      - serious
-     - Checked by run at the crossing with slow MOS and fast resistors.
-     - The crossing runs of trim and tempco.
+     - Checked by run at the crossing with slow MOS and fast resistors: the limit is 0.65 of
+       IBG times 4, 3.8 uA or more, against 1.9 uA of divider and string; VTOP 2.007 V,
+       trimmed error 2.8 mV and window 4.48 mV there, as at ss_cold.
+     - The crossing runs of trim and tempco at ss_bcs.
    * - R23
      - The NMOS mirror's lower devices run near the edge of saturation.
      - note

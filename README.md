@@ -41,44 +41,56 @@ bias generator, error amplifier and pass device stay schematic.
 
 ## Results
 
-Every figure below is from the schematic (transistors, no layout yet), worst over the corners
-tt, ss_cold and ff_hot (and over the mismatch samples for the `_mismatch` rows), from the
-whole run `signoff run signoff/geodrop.toml` of 2026-12-25 at commit 329daf1 (15.0 min on 8
-cores; `signoff` 1.6c). That run ended SIGNOFF FAIL: it ran before `signoff/pending` was
-written, and the rows it failed (the four marked missed below) are now listed there with
-these figures. 'own' rows are the project's,
-for the design review's findings (R3, R6, R8); stretch rows are printed and gate nothing.
+Every figure below is from the clean-clone CI run of 2026-12-25 at commit 49c13ca
+(`HOME= bash .ci/run` in a fresh clone, 30 min on 8 cores, `signoff` 1.6c), the last whole
+run: `signoff run signoff/geodrop.toml` ended SIGNOFF OPEN (23 of 26 rows met, the other
+three in `signoff/pending`), `signoff/gdr_ref.toml` and `signoff/gdr_gain.toml` SIGNOFF PASS.
+The regulator's figures are labelled "extracted core": the reference and the gain stage are
+their extracted layouts, the bias generator, error amplifier and pass device their
+schematics. Each row is judged at tt, ss_cold and ff_hot (and in 30 mismatch samples a
+corner for the `_mismatch` rows); 'own' rows are the project's, for the design review's
+findings; stretch rows are printed and gate nothing.
 
-| row | what | limit | figure (schematic) | worst at | status |
-|---|---|---|---|---|---|
-| `regulates_typical` | output at mid code, 1 mA, 27 C, 3.3 V, tt | 1.17 to 1.23 V | 1.2012 V | tt | met |
-| `trim_reach` | untrimmed output at mid code | 1.08 to 1.32 V | 1.2235 V | ss_cold | met |
-| `trimmed_accuracy` | after the trim, abs(output - 1.200 V) | <= 8 mV | 3.41 mV | ss_cold | met |
-| `trimmed_accuracy_mismatch` | the same, 30 mismatch samples a corner | <= 8 mV | 4.16 mV | ff_hot sample 15 | met |
-| `trim_span_down` | trim reach below the mid-code output | >= 180 mV | 209.7 mV | ff_hot | met |
-| `trim_span_up` | trim reach above the mid-code output | >= 180 mV | 203.2 mV | ff_hot | met |
-| `trim_step` | largest step between adjacent codes | <= 7 mV | 6.83 mV | ss_cold | met |
-| `temp_window` | trimmed output peak-to-peak, -40 to 125 C | <= 30 mV | 37.9 mV (tt 3.65 mV) | ff_hot | missed (pending) |
-| `temp_window_mismatch` | the same, 30 mismatch samples a corner | <= 30 mV | 56.0 mV (tt 23.2 mV) | ff_hot sample 12 | missed (pending) |
-| `temp_window_stretch` | stretch: the same | <= 15 mV | 37.9 mV | ff_hot | missed (stretch) |
-| `line_load` | output move over 2.7 to 3.6 V and 0.1 to 5 mA | <= 15 mV | 1.64 mV | ff_hot, 125 C | met |
-| `undershoot` | drop for a 0.5 to 5 mA step, 1 us edge | <= 150 mV | 84.6 mV | ss_cold, 125 C | met |
-| `quiescent_current` | input current less load, 0.1 mA | <= 60 uA | 33.6 uA | tt | met |
-| `phase_margin` | regulator loop, 0.1 and 5 mA | >= 45 deg | 45.4 deg | ff_hot, 0.1 mA, 125 C | met |
-| `gain_stage_phase_margin` | gain-stage loop | >= 45 deg | 45.8 deg | ff_hot, -40 C | met |
-| `startup_time` | reaches 1.14 V after a 10 us ramp | <= 50 us | 36.8 us | ss_cold, -40 C | met |
-| `startup_peak` | peak during that start-up | <= 1.32 V | 1.2247 V | ff_hot, 125 C | met |
-| `reference_startup` | reference within 2% of final | <= 40 us | 26.6 us | ss_cold, -40 C | met |
-| `model_agreement` | model against transistors | <= 3 mV | not measured |  | missed (pending: no model bench) |
-| `output_noise` | stretch: 10 Hz to 100 kHz rms, 1 mA | <= 200 uV | 557 uV | tt | missed (stretch) |
-| `startup_slow_ramp` | own (R6): 10 ms ramp, reach 1.14 V | <= 10050 us | 8095 us | ss_cold, 125 C | met |
-| `startup_slow_peak` | own (R6): peak during the 10 ms ramp | <= 1.32 V | 1.2296 V | ff_hot, 125 C | met |
-| `reference_leaves_dead_state` | own (R6): VREF 200 us after a dead-state nodeset | 0.7 to 1.1 V | 0.968 V | ss_cold | met |
-| `release_overshoot` | own: 5 to 0.5 mA release, peak | <= 1.32 V | 1.3123 V | ss_cold, 125 C | met |
-| `loop_unity_gain` | own (R8): loop unity-gain frequency | 1.35 to 1.8 MHz | 1.10 to 2.70 MHz | ff_hot, 5 mA, -40 C | missed (pending) |
-| `trim_lsb` | own (R3): mean trim step | 5.81 to 7 mV | 6.68 mV | ss_cold | met |
-| `vtop_spread` | own (R3, R7): VTOP at mid code | 2.10 to 2.28 V | 2.2263 V | ss_cold | met |
-| `trim_monotonic` | own (R3): output rises with every code | 1 | 1 | all | met |
+| row | what | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| `regulates_typical` | output at mid code, 1 mA, 27 C, 3.3 V | 1.17 to 1.23 V | 1.1997 V | | | met |
+| `trim_reach` | untrimmed output at mid code | 1.08 to 1.32 V | 1.1997 V | 1.2695 V | 1.1298 V | met |
+| `trimmed_accuracy` | after the trim, abs(output − 1.200 V) | ≤ 8 mV | 0.22 mV | 2.57 mV | 1.25 mV | met |
+| `trimmed_accuracy_mismatch` | the same, worst of 30 samples | ≤ 8 mV | 3.55 mV | 3.72 mV | 3.00 mV | met |
+| `trim_span_down` | trim reach below the mid-code output | ≥ 180 mV | 202.5 mV | 214.5 mV | 190.3 mV | met |
+| `trim_span_up` | trim reach above it | ≥ 180 mV | 196.5 mV | 208.1 mV | 184.7 mV | met |
+| `trim_step` | largest step between adjacent codes | ≤ 7 mV | 6.40 mV | 6.77 mV | 6.03 mV | met |
+| `temp_window` | trimmed output peak-to-peak, −40 to 125 C | ≤ 30 mV | 3.63 mV | 4.33 mV | 3.15 mV | met |
+| `temp_window_mismatch` | the same, worst of 30 samples | ≤ 30 mV | 7.19 mV | 7.98 mV | 8.38 mV | met |
+| `temp_window_stretch` | stretch: the same as temp_window | ≤ 15 mV | 3.63 mV | 4.33 mV | 3.15 mV | met (stretch) |
+| `line_load` | output move, 2.7 to 3.6 V and 0.1 to 5 mA, worst temperature | ≤ 15 mV | 1.20 mV | 1.28 mV | 1.13 mV | met |
+| `undershoot` | drop for a 0.5 to 5 mA step, 1 us edge | ≤ 150 mV | 58.7 mV | 66.8 mV | 51.7 mV | met |
+| `quiescent_current` | input current less load, 0.1 mA | ≤ 60 uA | 37.0 uA | | | met |
+| `phase_margin` | regulator loop, 0.1 and 5 mA, worst | ≥ 45 deg | 58.6 deg | 64.2 deg | 52.5 deg | met |
+| `gain_stage_phase_margin` | gain-stage loop, worst | ≥ 45 deg | 57.5 deg | 63.2 deg | 55.6 deg | met |
+| `startup_time` | reaches 1.14 V after a 10 us ramp, worst | ≤ 50 us | 37.4 us | 48.3 us | 30.6 us | met |
+| `startup_peak` | peak during that start-up | ≤ 1.32 V | 1.2000 V | 1.1970 V | 1.2020 V | met |
+| `reference_startup` | reference within 2 % of final | ≤ 40 us | 28.2 us | 32.0 us | 25.5 us | met |
+| `model_agreement` | model against transistors | ≤ 3 mV | | | | not measured (pending: no model bench) |
+| `output_noise` | stretch: 10 Hz to 100 kHz rms, 1 mA | ≤ 200 uV | 114 uV | 91 uV | 145 uV | met (stretch) |
+| `startup_slow_ramp` | own: 10 ms ramp, reach 1.14 V | ≤ 10050 us | 5599 us | 7235 us | 4858 us | met |
+| `startup_slow_peak` | own: peak during the 10 ms ramp | ≤ 1.32 V | 1.214 V | 1.209 V | 1.215 V | met |
+| `reference_leaves_dead_state` | own: VREF 200 us after a dead-state nodeset | 0.55 to 1.10 V | | 0.8946 V | 0.6995 V | met |
+| `release_overshoot` | own: peak after a 5 to 0.5 mA release | ≤ 1.32 V | 1.240 V | 1.316 V | 1.165 V | met |
+| `loop_unity_gain` | own: loop unity-gain frequency | 1.35 to 1.8 MHz | 1.45 to 2.11 MHz | 1.23 to 1.75 MHz | 1.73 to 2.50 MHz | missed (pending) |
+| `trim_lsb` | own: mean trim step | 5.81 to 7 mV | 6.33 mV | 6.71 mV | 5.95 mV | met |
+| `vtop_spread` | own: VTOP at mid code | 1.82 to 1.97 V | 1.896 V | 2.007 V | 1.786 V | missed (pending) |
+| `trim_monotonic` | own: the output rises with every code | 1 | 1 | 1 | 1 | met |
+
+The drawn blocks (extracted, `signoff/gdr_ref.toml` and `signoff/gdr_gain.toml`, same run):
+
+| cell | DRC | LVS | row | figure | area | planted fault |
+|---|---|---|---|---|---|---|
+| `gdr_ref` | 0 errors | match | `line_sensitivity` ≤ 1 mV/V; `leaves_dead_state` 0.55 to 1.10 V | 0.11 to 0.69 mV/V; 0.699 to 0.895 V | 64,945 um² | start-up gates grounded, caught by `leaves_dead_state` |
+| `gdr_gain` | 0 errors | match | `vsref_mid_code` 1.05 to 1.40 V, VREF held at 0.81 V | 1.102 to 1.357 V | 65,993 um² | MP1's drain on VTOP, caught by LVS |
+
+The two drawn blocks take 0.131 mm², against the plan's 0.05 mm² for both: the layout is a
+first cut in one row a block, not yet packed.
 
 ## Commands
 
@@ -110,13 +122,16 @@ fault each). The nodesets name the extracted netlists' nets, so a layout change 
 ![sg13_hv PMOS diode current against VSG at -40, 27 and 125 C](doc/plots/ztc.png)
 
 The divider's two PMOS sizes as diodes at -40, 27 and 125 C (`benches/design/ztc.sp`,
-generator `doc/plots/ztc.py`, typical models).
+generator `doc/plots/ztc.py`, typical models), with MP1 and MP2 at the typical operating
+point (0.68 uA): MP2 at VSG = VREF = 0.81 V, MP1 at 1.09 V.
 
 ![VOUT against temperature at the trimmed code](doc/plots/tempco.png)
 
 VOUT at the trimmed code from -40 to 125 C, 3.3 V, 1 mA, and each node's change from 27 C
 (`doc/plots/vtop.png`), from the tempco bench at tt (`signoff sim signoff/geodrop.toml
-tempco --corner tt --samples 0`, generator `doc/plots/vtop.py`, extracted core).
+tempco --corner tt --samples 0`, generator `doc/plots/vtop.py`, extracted core; `make plots`
+on 2026-12-25 with the circuit of commit 49c13ca): 3.63 mV peak-to-peak at code 32. VREF
+falls 91 mV while MP1's VSG rises 93 mV, and VTOP holds within 5.6 mV.
 
 ![the drawn reference](doc/plots/gdr_ref_layout.png)
 

@@ -71,9 +71,9 @@ IBE is sunk from the error amplifier's PMOS diode. It is the ΔVGS of two NMOS d
 density ratio of 24, across an 8.3 kOhm rppd resistor, driven by a 1 uA copy of IREF, less a
 2 uA copy of IREF. The ΔVGS part rises with absolute temperature and follows IREF only by
 the log of its value; the subtracted copy steepens the temperature slope. The count of
-subtracted units (four) is the shaping knob. It was set while IREF still followed the rhigh
-sheet; the reference's current now follows mobility times T squared, and the error
-amplifier's unity-gain window is not held (see `signoff/pending`).
+subtracted units (four) is the shaping knob: fewer units raise IBE most at the hot corner,
+which the load release needs at ss, 125 C, and cost phase margin at ff, 125 C, 0.1 mA. The
+error amplifier's unity-gain window is not held (see `signoff/pending`).
 
 RDY comes from a one-unit copy of IREF into 2.2 MOhm of rhigh: an NMOS at that node trips
 near 0.55 V against a weak pull-up, so RDY rises near half of IREF, and an inverter drives it
