@@ -326,27 +326,35 @@ sensitivity. Fix: `optran 1 1 1 100n 400u 0` in benches/ref_block.sp; settled, i
 `make crossings` runs each block's shortest bench and the regulator's benches, with
 `--samples 0`, at the corners of `benches/crossings/corners.toml`: ss_bcs (slow MOS, fast
 resistors and capacitors, 2.7 V, −40 C), ff_wcs (fast MOS, slow passives, 3.6 V, 125 C) and
-ff_hot_2v7 (fast MOS and passives, 125 C, 2.7 V). One pass was run on 2026-12-25 at commit
-5fa61e8 (extracted core); it was stopped during ff_wcs to free the cores for the whole run,
-so ff_wcs has only the blocks' rows and ff_hot_2v7 was not reached. Figures at ss_bcs:
+ff_hot_2v7 (fast MOS and passives, 125 C, 2.7 V); slow and cold is the locked ss_cold. The
+rows that fix 27 C and 3.3 V (trim, tempco) run there, the others at −40, 27 and 125 C at
+the corner's supply. Runs of 2026-12-25, extracted core: ss_bcs at commit 5fa61e8 (one pass
+of `make crossings`), ff_wcs and ff_hot_2v7 at commit 49c13ca (the same benches by hand, the
+blocks' benches at ff_wcs already in the first pass), so ss_bcs predates the 2 uA IBE
+subtraction and the lineload and refdead fixes.
 
-| bench | figure at ss_bcs | row |
-|---|---|---|
-| ref_block | 0.11 to 0.69 mV/V | line_sensitivity met |
-| ref_dead | 0.803 to 0.895 V | leaves_dead_state met |
-| gain_block | 1.102 V | vsref_mid_code met |
-| trim | mid code 1.2694 V, error 2.8 mV, spans 213.4 / 207.2 mV, step 6.77 mV, LSB 6.68 mV, VTOP 2.007 V | all met but vtop_spread |
-| tempco | 4.48 mV | temp_window met |
-| startup | reach 40.9 us (−40 C), peak 1.1974 V, reference 31.9 us | met |
-| loop | phase margin 58.0 deg worst, unity gain 1.35 to 1.76 MHz | met |
-| gainloop | 62.0 deg worst | met |
-| loadstep | undershoot 68.1 mV, release peak 1.3153 V (125 C) | met, 4.7 mV from the limit |
-| iq | 26.8 uA | met |
-| refdead | 0.8946 V | met |
+| bench | ss_bcs | ff_wcs | ff_hot_2v7 |
+|---|---|---|---|
+| ref_block (line, mV/V) | 0.11 to 0.69 | 0.29 to 0.31 | 0.29 to 0.31 |
+| ref_dead (VREF, V) | 0.803 to 0.895 | 0.699 to 0.789 | 0.699 to 0.789 |
+| gain_block (VSREF, V) | 1.102 | 1.357 | 1.357 |
+| trim: error, largest step, span up, VTOP | 2.8 mV, 6.77 mV, 207.2 mV, 2.007 V | 1.62 mV, 6.03 mV, 185.4 mV, 1.786 V | 1.25 mV, 6.03 mV, 184.7 mV, 1.786 V |
+| tempco (window) | 4.48 mV | 3.23 mV | 3.15 mV |
+| startup: reach, peak, reference | 40.9 us, 1.1974 V, 31.9 us | 38.0 us, 1.2022 V, 26.0 us | 35.2 us, 1.2024 V, 29.1 us |
+| loop: phase margin, unity gain | 58.0 deg, 1.35 to 1.76 MHz | 63.0 deg, 1.32 to 2.07 MHz | 53.5 deg, 1.66 to 2.30 MHz |
+| gainloop (phase margin) | 62.0 deg | 56.2 deg | 60.1 deg (27 and 125 C); −40 C not measured |
+| loadstep: undershoot, release peak | 68.1 mV, 1.3153 V | 60.9 mV, 1.1713 V | 53.6 mV, 1.1669 V |
+| lineload | not measured (first pass) | 1.11 mV | see below |
+| iq | 26.8 uA | 46.8 uA | see below |
+| refdead (VREF) | 0.8946 V | not measured | see below |
 
-At ff_wcs the reference's line sensitivity was 0.29 to 0.31 mV/V, its dead-state run ended
-at 0.699 to 0.789 V, and the gain stage's block bench gave 1.357 V. The lineload deck failed
-at ss_bcs in that pass: its supply source was written as 3.3 V, so at a 2.7 V corner the
-sweeps started 0.6 V from the nodeset, and the fallback ramp of the second sweep ended dead.
-Fix: the source at the corner's vdd (ss_cold then read 1.32 mV). The slow-MOS, fast-passive
-crossing is where the trim's largest step and the release peak have least margin.
+Every row the crossings reach is met but vtop_spread and loop_unity_gain, which stand in
+signoff/pending. Three cases did not run, each for want of an operating point, not a circuit
+that misbehaved: lineload at ss_bcs in the first pass (its supply source was written as
+3.3 V, so at a 2.7 V corner its sweeps started 0.6 V from the nodeset; fixed, ss_cold then
+read 1.32 mV), refdead at ff_wcs (Newton and the fallback transient both fail from the dead
+nodeset with the slow passives; the reference alone leaves its dead state there, 0.699 V),
+and gainloop at ff_hot_2v7, −40 C (the decks pick their nodeset by supply, and 2.7 V is the
+ss corner's). They are listed in signoff/pending. The slow-MOS, fast-passive crossing is
+where the largest trim step (6.77 mV) and the release peak (1.3153 V, 4.7 mV from the limit)
+have least margin.
