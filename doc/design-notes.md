@@ -344,17 +344,18 @@ subtraction and the lineload and refdead fixes.
 | loop: phase margin, unity gain | 58.0 deg, 1.35 to 1.76 MHz | 63.0 deg, 1.32 to 2.07 MHz | 53.5 deg, 1.66 to 2.30 MHz |
 | gainloop (phase margin) | 62.0 deg | 56.2 deg | 60.1 deg (27 and 125 C); −40 C not measured |
 | loadstep: undershoot, release peak | 68.1 mV, 1.3153 V | 60.9 mV, 1.1713 V | 53.6 mV, 1.1669 V |
-| lineload | not measured (first pass) | 1.11 mV | see below |
-| iq | 26.8 uA | 46.8 uA | see below |
-| refdead (VREF) | 0.8946 V | not measured | see below |
+| lineload | not measured (first pass) | 1.11 mV | 1.13 mV (27 and 125 C); −40 C not measured |
+| iq | 26.8 uA | 46.8 uA | 51.4 uA |
+| refdead (VREF) | 0.8946 V | not measured | 0.6992 V |
 
 Every row the crossings reach is met but vtop_spread and loop_unity_gain, which stand in
-signoff/pending. Three cases did not run, each for want of an operating point, not a circuit
+signoff/pending. Four cases did not run, each for want of an operating point, not a circuit
 that misbehaved: lineload at ss_bcs in the first pass (its supply source was written as
 3.3 V, so at a 2.7 V corner its sweeps started 0.6 V from the nodeset; fixed, ss_cold then
 read 1.32 mV), refdead at ff_wcs (Newton and the fallback transient both fail from the dead
 nodeset with the slow passives; the reference alone leaves its dead state there, 0.699 V),
-and gainloop at ff_hot_2v7, −40 C (the decks pick their nodeset by supply, and 2.7 V is the
-ss corner's). They are listed in signoff/pending. The slow-MOS, fast-passive crossing is
+and gainloop and lineload at ff_hot_2v7, −40 C (the decks pick their nodeset by supply, and
+2.7 V is the ss corner's). They are listed in signoff/pending. The quiescent current, a row
+at tt only, reaches 51.4 uA at ff_hot_2v7. The slow-MOS, fast-passive crossing is
 where the largest trim step (6.77 mV) and the release peak (1.3153 V, 4.7 mV from the limit)
 have least margin.
