@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := trim tempco startup startslow lineload loadstep iq loop gainloop noise refdead
 
-.PHONY: test pytest signoff typical nodeset extract crossings ztc vtop plots layout layout-plot clean
+.PHONY: test pytest signoff typical nodeset extract crossings ztc vtop datasheet-plots plots layout layout-plot clean
 
 test: pytest signoff
 
@@ -39,7 +39,11 @@ ztc:
 vtop:
 	$(PYTHON) doc/plots/vtop.py
 
-plots: ztc vtop
+# The datasheet's transistor plots (trim, loadstep, loop, startup, noise) from the benches at tt
+datasheet-plots: layout
+	$(PYTHON) doc/plots/datasheet.py
+
+plots: ztc vtop datasheet-plots
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/gds/gdr_gain.gds build/gds/gdr_ref.gds
