@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := trim tempco startup startslow lineload loadstep iq loop gainloop noise refdead
 
-.PHONY: test pytest signoff typical nodeset extract crossings ztc vtop datasheet-plots plots layout layout-plot clean
+.PHONY: test pytest signoff typical nodeset extract crossings ztc vtop datasheet-plots window yield area plots layout layout-plot clean
 
 test: pytest signoff
 
@@ -43,7 +43,21 @@ vtop:
 datasheet-plots: layout
 	$(PYTHON) doc/plots/datasheet.py
 
-plots: ztc vtop datasheet-plots
+# The trimmed output against temperature at each corner, transistors and model
+window: layout
+	$(PYTHON) doc/plots/window.py
+
+plots: ztc vtop datasheet-plots window
+
+# The model's mismatch yield at tt: 40 samples of each block, 10,000 model parts; the log is
+# build/yield.log
+yield: layout
+	@mkdir -p build
+	signoff sim benches/yield/geodrop.toml yield --corner tt --samples 0 -D samples=40 -D draws=10000 2>&1 | tee build/yield.log
+
+# Device area of every block from its netlist (the estimate for the blocks not drawn)
+area:
+	$(PYTHON) -m model.area ip/gdr_ref.spice ip/gdr_gain.spice ip/gdr_bias.spice ip/gdr_ea.spice ip/gdr_pass.spice
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/gds/gdr_gain.gds build/gds/gdr_ref.gds
