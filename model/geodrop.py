@@ -13,6 +13,18 @@ from .trim import CODE_MAX, MID_CODE, TARGET_V, TrimResult, trim
 T_TRIM = 27.0
 
 
+def _numbers(values, what: str) -> np.ndarray:
+    """A float array of finite real numbers (any shape); strings, None and bools are refused."""
+    if values is None:
+        raise ValueError(f"{what} is missing (None)")
+    if isinstance(values, (str, bytes)) or np.asarray(values).dtype.kind not in "fiu":
+        raise ValueError(f"{what}: expected real numbers, got {values!r}")
+    x = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(x)):
+        raise ValueError(f"{what} must be finite: a value is not")
+    return x
+
+
 def _curve(temp, values, what: str) -> CubicSpline:
     t = finite_array(temp, f"{what} temperatures", min_len=3)
     v = finite_array(values, what, min_len=3)
@@ -24,11 +36,39 @@ def _curve(temp, values, what: str) -> CubicSpline:
 
 
 def _in_range(temp, curve: CubicSpline, what: str) -> np.ndarray:
-    t = np.atleast_1d(np.asarray(temp, dtype=float))
     lo, hi = curve.x[0], curve.x[-1]
-    if not np.all(np.isfinite(t)) or np.any(t < lo - 1e-9) or np.any(t > hi + 1e-9):
+    try:
+        t = np.atleast_1d(_numbers(temp, f"{what} temperature"))
+    except ValueError as error:
+        raise ValueError(f"{what}: temperature {temp!r} outside the simulated {lo:g} to {hi:g} C ({error})") from None
+    if t.ndim != 1 or np.any(t < lo - 1e-9) or np.any(t > hi + 1e-9):
         raise ValueError(f"{what}: temperature {temp!r} outside the simulated {lo:g} to {hi:g} C")
     return t
+
+
+def _voltage(value, t: np.ndarray, what: str) -> np.ndarray:
+    """A voltage for each temperature: one value, or one a temperature (along the last axis,
+    for rows of parts)."""
+    v = np.atleast_1d(_numbers(value, what))
+    if v.shape[-1] not in (1, t.size):
+        raise ValueError(f"{what}: {v.shape[-1]} values for {t.size} temperatures")
+    return v
+
+
+def _steps(values, what: str, min_len: int) -> np.ndarray:
+    x = finite_array(values, what, min_len=min_len)
+    if np.unique(x).size != x.size:
+        raise ValueError(f"{what}: repeated values {x!r} leave the fit undetermined")
+    return x
+
+
+def _table(values, shape: tuple[int, int], what: str) -> np.ndarray:
+    if values is None:
+        raise ValueError(f"{what} must be finite, of shape {shape}, got None")
+    x = _numbers(values, what)
+    if x.shape != shape:
+        raise ValueError(f"{what} must be finite, of shape {shape}, got shape {x.shape}")
+    return x
 
 
 @dataclass(frozen=True)
@@ -60,10 +100,9 @@ class Divider:
     r_mid: np.ndarray  # VSREF/VTOP at mid code, delta = 0
 
     def __post_init__(self):
-        d = finite_array(self.delta, "divider deltas", min_len=3)
-        vtop = np.asarray(self.vtop, dtype=float)
-        if vtop.shape != (d.size, np.size(self.temp)) or not np.all(np.isfinite(vtop)):
-            raise ValueError(f"divider VTOP must be finite, of shape ({d.size}, {np.size(self.temp)})")
+        t = finite_array(self.temp, "divider temperatures", min_len=3)
+        d = _steps(self.delta, "divider deltas", 3)
+        vtop = _table(self.vtop, (d.size, t.size), "divider VTOP")
         c, b, a = np.polyfit(d, vtop, 2)
         object.__setattr__(self, "_v0", _curve(self.temp, self.v0, "divider V0"))
         object.__setattr__(self, "_a", _curve(self.temp, a, "divider A"))
@@ -73,7 +112,7 @@ class Divider:
 
     def vtop_at(self, vref, temp):
         t = _in_range(temp, self._a, "VTOP")
-        x = np.asarray(vref, dtype=float) - self._v0(t)
+        x = _voltage(vref, t, "VREF") - self._v0(t)
         return self._a(t) + self._b(t) * x + self._c(t) * x**2
 
     def slope(self, temp):
@@ -83,6 +122,8 @@ class Divider:
     def tap_drift(self, temp):
         """r_mid(T)/r_mid(27 C): the tap's ratio change with temperature (switch resistance)."""
         t = _in_range(temp, self._r, "tap")
+        if not np.any(np.isclose(self._r.x, T_TRIM)):
+            raise ValueError(f"tap: the divider runs hold no point at {T_TRIM:g} C")
         return self._r(t) / self._r(T_TRIM)
 
 
@@ -98,7 +139,10 @@ class Tap:
             raise ValueError(f"tap: need {CODE_MAX + 1} ratios between 0 and 1")
 
     def __call__(self, code):
-        return np.asarray(self.ratio, dtype=float)[code]
+        c = np.asarray(code)
+        if isinstance(code, (bool, np.bool_)) or c.dtype.kind not in "iu" or np.any(c < 0) or np.any(c > CODE_MAX):
+            raise ValueError(f"tap: code must be an integer in 0..{CODE_MAX}, got {code!r}")
+        return np.asarray(self.ratio, dtype=float)[c]
 
 
 @dataclass(frozen=True)
@@ -111,17 +155,16 @@ class ErrorAmp:
     vout: np.ndarray  # shape (len(vsref), len(temp))
 
     def __post_init__(self):
-        v = finite_array(self.vsref, "error amplifier inputs", min_len=2)
-        out = np.asarray(self.vout, dtype=float)
-        if out.shape != (v.size, np.size(self.temp)) or not np.all(np.isfinite(out)):
-            raise ValueError(f"error amplifier VOUT must be finite, of shape ({v.size}, {np.size(self.temp)})")
+        t = finite_array(self.temp, "error amplifier temperatures", min_len=3)
+        v = _steps(self.vsref, "error amplifier inputs", 2)
+        out = _table(self.vout, (v.size, t.size), "error amplifier VOUT")
         gain, offset = np.polyfit(v, out, 1)
         object.__setattr__(self, "_g", _curve(self.temp, gain, "error amplifier gain"))
         object.__setattr__(self, "_os", _curve(self.temp, offset, "error amplifier offset"))
 
     def vout_at(self, vsref, temp):
         t = _in_range(temp, self._g, "VOUT")
-        return self._os(t) + self._g(t) * np.asarray(vsref, dtype=float)
+        return self._os(t) + self._g(t) * _voltage(vsref, t, "VSREF")
 
     def gain(self, temp):
         return self._g(_in_range(temp, self._g, "error amplifier gain"))
@@ -181,11 +224,16 @@ def noise_rms_uv(freq, density, f_lo: float = 10.0, f_hi: float = 100e3) -> floa
         raise ValueError(f"noise: {f.size} frequencies but {s.size} densities")
     if np.any(np.diff(f) <= 0) or np.any(s < 0):
         raise ValueError("noise: frequencies must rise and densities be >= 0")
-    if f[0] > lo * (1 + 1e-9) or f[-1] < hi * (1 - 1e-9) or not lo < hi:
+    if not lo < hi:
+        raise ValueError(f"noise: the band's low end {lo:g} Hz is not below its high end {hi:g} Hz")
+    if f[0] > lo * (1 + 1e-9) or f[-1] < hi * (1 - 1e-9):
         raise ValueError(f"noise: the points {f[0]:g} to {f[-1]:g} Hz do not cover {lo:g} to {hi:g} Hz")
-    keep = (f >= lo * (1 - 1e-9)) & (f <= hi * (1 + 1e-9))
-    p = s[keep] ** 2
-    return float(np.sqrt(np.sum(0.5 * (p[1:] + p[:-1]) * np.diff(f[keep]))) * 1e6)
+    # the band's ends, where no point lies on them, from the density linear in log f
+    ends = np.interp(np.log([lo, hi]), np.log(f), s)
+    inside = (f > lo) & (f < hi)
+    band = np.concatenate(([lo], f[inside], [hi]))
+    p = np.concatenate(([ends[0]], s[inside], [ends[1]])) ** 2
+    return float(np.sqrt(np.sum(0.5 * (p[1:] + p[:-1]) * np.diff(band))) * 1e6)
 
 
 def output_noise(s_ref, h_gain, s_gain, h_amp, s_amp):

@@ -39,7 +39,10 @@ class BlockDraws:
     def __post_init__(self):
         n = np.size(self.temp)
         for name in ("dvref", "dvtop", "dtap", "dvout"):
-            d = np.asarray(getattr(self, name), dtype=float)
+            raw = getattr(self, name)
+            if raw is None or isinstance(raw, (str, bytes)) or np.asarray(raw).dtype.kind not in "fiu":
+                raise ValueError(f"BlockDraws.{name}: need at least 2 finite rows of {n} temperatures, got {raw!r}")
+            d = np.asarray(raw, dtype=float)
             if d.ndim != 2 or d.shape[1] != n or d.shape[0] < 2 or not np.all(np.isfinite(d)):
                 raise ValueError(f"BlockDraws.{name}: need at least 2 finite rows of {n} temperatures")
         if not np.any(np.isclose(self.temp, T_TRIM)):
@@ -48,8 +51,12 @@ class BlockDraws:
     @classmethod
     def from_samples(cls, ref, divider, tap, amp, samples) -> "BlockDraws":
         """samples: (Reference, Divider, ErrorAmp) of each block sample."""
-        if len(samples) < 2:
-            raise ValueError("BlockDraws: need at least 2 samples")
+        if samples is None or isinstance(samples, (str, bytes)) or len(samples) < 2:
+            raise ValueError(f"BlockDraws: need a list of at least 2 samples, got {samples!r}")
+        for sample in samples:
+            if not (isinstance(sample, tuple) and len(sample) == 3 and isinstance(sample[0], Reference)
+                    and isinstance(sample[1], Divider) and isinstance(sample[2], ErrorAmp)):
+                raise ValueError(f"BlockDraws: a sample must be (Reference, Divider, ErrorAmp), got {sample!r}")
         t = np.asarray(ref.temp, dtype=float)
         vref = ref(t)
         vtop = divider.vtop_at(vref, t)
@@ -57,7 +64,7 @@ class BlockDraws:
         vout = amp.vout_at(TARGET_V, t)
         rows = {"dvref": [], "dvtop": [], "dtap": [], "dvout": []}
         for s_ref, s_div, s_amp in samples:
-            if not (np.allclose(s_ref.temp, t) and np.allclose(s_div.temp, t) and np.allclose(s_amp.temp, t)):
+            if any(np.shape(x.temp) != t.shape or not np.allclose(x.temp, t) for x in (s_ref, s_div, s_amp)):
                 raise ValueError("BlockDraws: a sample lies on another temperature grid")
             rows["dvref"].append(s_ref(t) - vref)
             rows["dvtop"].append(s_div.vtop_at(vref, t) - vtop)
@@ -84,6 +91,12 @@ class BlockDraws:
 def trimmed_windows(draws: BlockDraws, count: int, rng: np.random.Generator):
     """The production trim and the window over temperature of count model parts:
     (window in mV, |VOUT(27 C) - 1.2 V| in mV, code) for each part."""
+    if not isinstance(draws, BlockDraws):
+        raise ValueError(f"trimmed_windows: draws must be BlockDraws, got {draws!r}")
+    if isinstance(count, (bool, np.bool_)) or not isinstance(count, (int, np.integer)) or count < 1:
+        raise ValueError(f"trimmed_windows: count must be a positive integer, got {count!r}")
+    if not callable(getattr(rng, "standard_normal", None)):
+        raise ValueError(f"trimmed_windows: rng must be a numpy random generator, got {rng!r}")
     t = draws.temp
     i = int(np.argmin(np.abs(t - T_TRIM)))
     vref = draws.ref(t) + draws.draw("dvref", count, rng)
@@ -107,6 +120,8 @@ def yield_table(window, error) -> list[str]:
     e = finite_array(error, "trim errors", min_len=2)
     if w.size != e.size:
         raise ValueError(f"yield_table: {w.size} windows but {e.size} errors")
+    if np.any(w < 0) or np.any(e < 0):
+        raise ValueError("yield_table: a window or an error is negative")
     good = (w <= WINDOW_MV) & (e <= ACCURACY_MV)
     return [
         f"yield_pct = {100 * np.mean(good):.3f}",

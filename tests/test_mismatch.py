@@ -161,13 +161,6 @@ def four_point_sample():
             ErrorAmp(t, [1.15, 1.25], np.array([[1.15] * 4, [1.25] * 4])))
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="BlockDraws.from_samples does not check its samples argument: None raises TypeError, a string "
-    "raises 'not enough values to unpack', and a sample on a grid of another length raises numpy's bare "
-    "broadcast error; BlockDraws itself passes a string table to numpy, whose 'could not convert string "
-    "to float' names no table",
-)
 @pytest.mark.parametrize(
     "call",
     [
@@ -271,12 +264,6 @@ def test_random_offsets_each_part_consistent():
     assert np.all(error < 3.3)
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="trimmed_windows does not check count, rng or draws: None, 2.5 or '3' parts raise TypeError, "
-    "0 parts raise IndexError, and a missing generator or BlockDraws raises AttributeError, none of "
-    "them a ValueError",
-)
 @pytest.mark.parametrize(
     "count, rng, bd, match",
     [

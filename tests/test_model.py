@@ -142,12 +142,6 @@ def test_reference_bad_tables(temps, values, match):
         Reference(temps, values)
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="Temperatures given to the blocks' calls, and the Divider's VTOP and the ErrorAmp's VOUT "
-    "tables, go through np.asarray(dtype=float) unchecked: a string '27' is read as 27 C, and 'abc' "
-    "gives numpy's bare 'could not convert string to float', which names no input",
-)
 @pytest.mark.parametrize(
     "call, match",
     [
@@ -253,11 +247,6 @@ def test_divider_bad_tables(change, match):
         Divider(**args)
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="Divider and ErrorAmp check the VTOP/VOUT table's shape against np.size(temp) before they "
-    "check temp, so a missing temperature grid is reported as a wrong-shape table",
-)
 @pytest.mark.parametrize(
     "call",
     [
@@ -271,12 +260,6 @@ def test_missing_temperature_grid_is_named(call):
         call()
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="Divider and ErrorAmp take repeated input steps (deltas or VSREF values) that leave the "
-    "polyfit undetermined: numpy only warns (RankWarning) and the model goes on with an arbitrary "
-    "A, B, C or gain and offset instead of raising",
-)
 @pytest.mark.parametrize(
     "call",
     [
@@ -291,12 +274,6 @@ def test_repeated_input_steps_raise(call):
         call()
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="Divider.vtop_at and ErrorAmp.vout_at do not check their voltage argument: None, NaN "
-    "or inf give a NaN or inf VTOP/VOUT instead of a ValueError, and a VREF of the wrong length "
-    "gives numpy's bare broadcast error",
-)
 @pytest.mark.parametrize(
     "call",
     [
@@ -315,12 +292,6 @@ def test_block_voltage_inputs_checked(call):
         call()
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="Divider.tap_drift divides by r_mid(27 C) without checking that 27 C was simulated: on a "
-    "30 to 90 C grid the spline is extrapolated to 27 C and tap_drift (and so Geodrop.vout) returns "
-    "a number instead of raising",
-)
 def test_tap_drift_needs_27_c_in_the_grid():
     t = np.array([30.0, 60.0, 90.0])
     div = divider(temps=t)
@@ -357,12 +328,6 @@ def test_tap_bad_ratios(ratios, match):
         Tap(ratios)
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="Tap.__call__ indexes the ratios with the code unchecked: code -1 silently gives code 63's "
-    "ratio, None or True give all 64 ratios (so Geodrop.vout(None, T) returns a 64-row array), and "
-    "64, 32.0 or '32' raise IndexError instead of ValueError",
-)
 @pytest.mark.parametrize("code", [-1, 64, 32.0, None, True, "32"])
 def test_bad_code_raises(code):
     g = geodrop()
@@ -615,7 +580,7 @@ def test_noise_step_in_density():
         (DECADES, np.ones(5), {"f_lo": None}, "f_lo is missing"),
         (DECADES, np.ones(5), {"f_hi": NAN}, "f_hi is not finite"),
         (DECADES, np.ones(5), {"f_lo": "10"}, "f_lo: expected a real number"),
-        (DECADES, np.ones(5), {"f_lo": 1e3, "f_hi": 100.0}, "do not cover 1000 to 100 Hz"),
+        (DECADES, np.ones(5), {"f_lo": 1e3, "f_hi": 100.0}, "low end 1000 Hz is not below its high end 100 Hz"),
     ],
 )
 def test_noise_bad(freq, density, kw, match):
@@ -623,12 +588,6 @@ def test_noise_bad(freq, density, kw, match):
         noise_rms_uv(freq, density, **kw)
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="noise_rms_uv integrates only between the first and last simulated points inside the band: "
-    "the pieces from f_lo and to f_hi are dropped when no point lands on them, and with fewer than two "
-    "points inside the band it returns 0.0",
-)
 @pytest.mark.parametrize(
     "freq",
     [[1.0, 1e6], [1.0, 1e4, 1e6], [1.0, 100.0, 1e3, 1e4, 1e5], [5.0, 1e3, 2e5]],
