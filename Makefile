@@ -49,11 +49,15 @@ window: layout
 
 plots: ztc vtop datasheet-plots window
 
-# The model's mismatch yield at tt: 40 samples of each block, 10,000 model parts; the log is
-# build/yield.log
+# The model's mismatch yield at each corner: 40 samples of each block, 10,000 model parts;
+# the log is build/yield.log
 yield: layout
 	@mkdir -p build
-	signoff sim benches/yield/geodrop.toml yield --corner tt --samples 0 -D samples=40 -D draws=10000 2>&1 | tee build/yield.log
+	@rm -f build/yield.log
+	@for c in tt ss_cold ff_hot; do \
+	  signoff sim benches/yield/geodrop.toml yield --corner $$c --samples 0 -D samples=40 -D draws=10000 2>&1 \
+	    | tee -a build/yield.log; \
+	done
 
 # Device area of every block from its netlist (the estimate for the blocks not drawn)
 area:

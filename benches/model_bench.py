@@ -191,6 +191,13 @@ def main() -> None:
     print(f"rhigh_window_mv = {geodrop.rhigh_window(temps):.4f}")
     print(f"vref_drift_mv = {measure.window_mv(ref(temps)):.4f}")
 
+    # THE TWO SIDES OF THE CANCELLATION, AT VSREF, FROM -40 TO 125 C
+    r = tap(code)
+    vref_t = ref(temps)
+    vsg1 = geodrop.vtop(temps) - vref_t
+    print(f"vref_side_mv = {r * (vref_t[-1] - vref_t[0]) * 1e3:.3f}")
+    print(f"mp1_side_mv = {r * (vsg1[-1] - vsg1[0]) * 1e3:.3f}")
+
     # NOISE
     h_gain = gain_noise[:, 0] / gain_noise[:, 1]
     h_amp = amp_noise[:, 0] / amp_noise[:, 1]

@@ -240,5 +240,10 @@ Review of the resistor-free reference
      - Beta and slope-factor mismatch give drift proportional to T that an area-only
        threshold mismatch model does not show.
      - note
-     - Left for the model, which adds both by hand.
-     - Not covered yet (the model is not built).
+     - The kit's mismatch draws each device's mobility factor (its factuo parameter)
+       and W and L offsets beside its threshold, so beta mismatch is in every
+       sample of the whole regulator and of the model's block samples. The slope factor has
+       no mismatch parameter in the kit, and the model adds none: that part stays
+       unmodelled.
+     - temp_window_mismatch (30 samples a corner); the model's yield run (make yield, 40
+       samples of each block).

@@ -37,7 +37,9 @@ supply-ramp transient and starts every operating point from that solution.
 | bench | what it does | figures |
 |---|---|---|
 | `trim.py` | output at mid code at 27 C, 3.3 V, 1 mA; the production trim (`model/trim.py`) picks the code from that alone; a second run of the same draw checks mid code to 1 uV and reads the trimmed output; at a nominal corner also all 64 codes | vmid_v, vtop_v, error_mv, span_down_mv, span_up_mv, step_max_mv, lsb_mv, monotonic |
-| `tempco.py` | the trim as above, then at that code two DC sweeps of temperature from 27 C, to 125 C and to −40 C (26 points, each from the last) | window_mv, vref_drift_mv, vtop_window_mv |
+| `tempco.py` | the trim as above, then at that code two DC sweeps of temperature from 27 C, to 125 C and to −40 C (25 temperatures, each point from the last) | window_mv, vref_drift_mv, vtop_window_mv |
+| `model_bench.py` | the tempco bench's run, then the blocks' own runs and the model built from them (`doc/model.md`); the model's output at the trimmed code against the transistors' at the same 25 temperatures | match_mv, code_model, vmid_v, window_mv, rhigh_window_mv, vref_drift_mv, noise_uv |
+| `model_yield.py` | outside CI (`make yield`): the model's blocks at nominal, then 40 mismatch samples of each block and 10,000 model parts drawn from them | yield_pct, stretch_yield_pct, window_mean_mv, window_sd_mv, window_p999_mv, window_max_mv, error_max_mv |
 | `startup.py` | the trim as above, then VIN from 0 V in `--ramp-us` at the run's temperature with that code and 0.1 mA | reach_us, peak_v, ref_us |
 
 `benches/nodeset.py` (`make nodeset`) writes the nodesets: for each process it runs the same
