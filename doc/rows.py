@@ -77,6 +77,7 @@ def main(argv: list[str]) -> int:
         if f"geodrop:spec:{row}" in pending:
             status += " (pending)"
         about = re.sub(r"\s*\((model|transistors|model against transistors)\)\s*$", "", spec.get("about", ""))
+        about = about.replace("|", "\\|")
         label = "model" if "(model" in spec.get("about", "") else "extracted core"
         lines.append(f"| `{row}` | {about} | {limit} | " + " | ".join(cell(by_corner[c], unit) for c in CORNERS)
                      + f" | {label} | {status} |")

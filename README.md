@@ -51,6 +51,7 @@ schematics. Each row is judged at tt, ss_cold and ff_hot (and in 30 mismatch sam
 corner for the `_mismatch` rows); 'own' rows are the project's, for the design review's
 findings; stretch rows are printed and gate nothing.
 
+<!-- rows -->
 | row | what | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | `regulates_typical` | output at mid code, 1 mA, 27 C, 3.3 V | 1.17 to 1.23 V | 1.1997 V | | | met |
@@ -81,6 +82,7 @@ findings; stretch rows are printed and gate nothing.
 | `trim_lsb` | own: mean trim step | 5.81 to 7 mV | 6.33 mV | 6.71 mV | 5.95 mV | met |
 | `vtop_spread` | own: VTOP at mid code | 1.82 to 1.97 V | 1.896 V | 2.007 V | 1.786 V | missed (pending) |
 | `trim_monotonic` | own: the output rises with every code | 1 | 1 | 1 | 1 | met |
+<!-- end of rows -->
 
 The drawn blocks (extracted, `signoff/gdr_ref.toml` and `signoff/gdr_gain.toml`, same run):
 
