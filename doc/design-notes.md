@@ -344,18 +344,62 @@ subtraction and the lineload and refdead fixes.
 | loop: phase margin, unity gain | 58.0 deg, 1.35 to 1.76 MHz | 63.0 deg, 1.32 to 2.07 MHz | 53.5 deg, 1.66 to 2.30 MHz |
 | gainloop (phase margin) | 62.0 deg | 56.2 deg | 60.1 deg (27 and 125 C); −40 C not measured |
 | loadstep: undershoot, release peak | 68.1 mV, 1.3153 V | 60.9 mV, 1.1713 V | 53.6 mV, 1.1669 V |
-| lineload | not measured (first pass) | 1.11 mV | 1.13 mV (27 and 125 C); −40 C not measured |
+| lineload | 1.30 mV (second pass, after the supply fix) | 1.11 mV | 1.13 mV (27 and 125 C); −40 C not measured |
 | iq | 26.8 uA | 46.8 uA | 51.4 uA |
 | refdead (VREF) | 0.8946 V | not measured | 0.6992 V |
 
 Every row the crossings reach is met but vtop_spread and loop_unity_gain, which stand in
-signoff/pending. Four cases did not run, each for want of an operating point, not a circuit
-that misbehaved: lineload at ss_bcs in the first pass (its supply source was written as
-3.3 V, so at a 2.7 V corner its sweeps started 0.6 V from the nodeset; fixed, ss_cold then
-read 1.32 mV), refdead at ff_wcs (Newton and the fallback transient both fail from the dead
+signoff/pending. Four cases did not run in the first pass, each for want of an operating point, not a circuit
+that misbehaved: lineload at ss_bcs (its supply source was written as
+3.3 V, so at a 2.7 V corner its sweeps started 0.6 V from the nodeset; fixed, and the second
+pass, `signoff sim benches/crossings/geodrop.toml lineload --corner ss_bcs --samples 0` at
+commit 05c6dda, read 0.45, 1.30 and 1.14 mV at −40, 27 and 125 C), refdead at ff_wcs (Newton and the fallback transient both fail from the dead
 nodeset with the slow passives; the reference alone leaves its dead state there, 0.699 V),
 and gainloop and lineload at ff_hot_2v7, −40 C (the decks pick their nodeset by supply, and
-2.7 V is the ss corner's). They are listed in signoff/pending. The quiescent current, a row
+2.7 V is the ss corner's). The three that still do not run are listed in signoff/pending. The quiescent current, a row
 at tt only, reaches 51.4 uA at ff_hot_2v7. The slow-MOS, fast-passive crossing is
 where the largest trim step (6.77 mV) and the release peak (1.3153 V, 4.7 mV from the limit)
 have least margin.
+
+## Model
+
+The model (`doc/model.md`) is built at each corner from the blocks' own runs and compared
+with the transistors' trimmed output at the 25 temperatures of the tempco sweep. Its first
+comparisons, `signoff sim signoff/geodrop.toml model --corner C --samples 0` with the
+extracted core, at commit 05c6dda for tt and b89c10b for ss_cold and ff_hot:
+
+| corner | code (transistors, model) | match | model window | rhigh-divider window | noise |
+|---|---|---|---|---|---|
+| tt | 32, 32 | 0.015 mV | 3.63 mV | 133.8 mV | 109.6 uV |
+| ss_cold | 22, 22 | 0.50 mV | 4.05 mV | 127.2 mV | 104.0 uV |
+| ff_hot | 44, 44 | 0.43 mV | 3.32 mV | 142.0 mV | 116.0 uV |
+
+The noise bench of the whole regulator read 114.0 uV at tt (`make datasheet-plots` at
+commit 7e3abe4), against the model's 109.6 uV.
+
+**The first comparison missed by 1.63 mV at tt.** The model fell 1.8 mV less than the
+transistors from 27 to 125 C. VREF and VTOP of the block runs agreed with the regulator's
+to 2 uV, but the tap's ratio drifted by −592 to +1425 ppm from −40 to 125 C. The gain
+stage's temperature sweeps had run at code 0, since the trim pins' sources started at
+0 V, and code 0 puts the most switch resistance in the tap. Fix: the pins start at mid
+code, and the tap's drift is that of code 32 (0.015 mV).
+
+**The tap at every code took three minutes.** Sixty-four operating points from the
+nodeset took 2.6 s each. Fix: sixteen DC sweeps of T1 and T0, each continuing from the last
+point (55 s).
+
+**The noise spectrum was not found after the DC sweeps.** `setplot noise1` failed, because
+ngspice numbers its plots across analyses and the spectrum was noise2. Fix: `setplot
+previous` right after the noise run.
+
+**The model took input it could not use.** Its tests found nine kinds: a trim code of −1
+read code 63's ratio, a band end between two noise points was dropped, repeated sweep steps
+left a fit undetermined with only a warning, and strings, None or NaN reached numpy
+unchecked. Fix: every input is checked and refused with a ValueError that names it.
+
+**Ten block samples under-predicted the mismatch tail.** With 10 samples of each block and
+1,000 model parts the largest window was 5.7 mV at tt, while the whole regulator's worst of
+30 samples in the last whole run was 7.19 mV. With 40 samples and 10,000 parts (`make
+yield` at commit 33319d0, tt) the window reads 4.03 mV mean, 0.77 mV sd, 8.2 mV at the
+99.9th percentile and 9.84 mV at most, and every part meets 30 mV and 8 mV. The block
+samples still leave out the shared bias currents' mismatch (doc/model.md).
