@@ -401,5 +401,8 @@ unchecked. Fix: every input is checked and refused with a ValueError that names 
 1,000 model parts the largest window was 5.7 mV at tt, while the whole regulator's worst of
 30 samples in the last whole run was 7.19 mV. With 40 samples and 10,000 parts (`make
 yield` at commit 33319d0, tt) the window reads 4.03 mV mean, 0.77 mV sd, 8.2 mV at the
-99.9th percentile and 9.84 mV at most, and every part meets 30 mV and 8 mV. The block
+99.9th percentile and 9.84 mV at most, and every part meets 30 mV and 8 mV. At ss_cold and
+ff_hot (the same run at commit 7645178) it reads 5.73 and 3.65 mV mean, 1.23 and 0.61 mV sd,
+11.8 and 6.8 mV at the 99.9th percentile and 14.3 and 8.2 mV at most, again with every part
+within both limits; the largest trimmed error of any part is 3.68 mV (ss_cold). The block
 samples still leave out the shared bias currents' mismatch (doc/model.md).
