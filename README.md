@@ -102,6 +102,9 @@ first cut in one row a block, not yet packed.
     make extract     # their extracted netlists in build/extracted/
     make nodeset     # the benches' starting points, after any change of a block or a layout
     make crossings   # the crossing corners, outside CI; logs in build/crossings/
+    make yield       # the model's mismatch yield at each corner, outside CI (about 8 minutes a corner)
+    make area        # device area of every block from its netlist
+    make plots       # the plots in doc/plots/ (about 20 minutes)
 
 `signoff` is a tool this project needs (installed on the design machine, not part of the
 project): it runs the project's benches at the typical, slow and fast corners and in
@@ -116,8 +119,9 @@ The configurations are `signoff/geodrop.toml` (kind models: every locked row on 
 regulator, with the drawn blocks extracted), `signoff/gdr_ref.toml` and
 `signoff/gdr_gain.toml` (kind analog: DRC, LVS and one row on the block alone, with a planted
 fault each). The nodesets name the extracted netlists' nets, so a layout change needs
-`make nodeset` before the benches run. `make plots` redraws the plots below (it needs
-`python3 -m pip install matplotlib==3.10.1`).
+`make nodeset` before the benches run. `make plots` redraws the plots below and the
+datasheet's (it needs `python3 -m pip install matplotlib==3.10.1`). The Python model and its
+benches need numpy and scipy, which `.ci/run` installs at pinned versions.
 
 ## Design plots
 
@@ -143,7 +147,10 @@ The drawn blocks (`make layout-plot`, generator `layout/png.py`).
 
 ## Documents
 
+- `doc/datasheet.md`: the datasheet, with accuracy before and after trim, the model's yield
+  and the area.
 - `doc/blocks.md`: how each block works.
+- `doc/model.md`: the Python model of the trimmed output, its noise and its mismatch yield.
 - `doc/benches.md`: what each bench does.
 - `doc/design-notes.md`: each design failure met, its cause and fix, and the crossing runs.
 - `doc/design_review.rst`: every review finding with its severity, fix and covering bench,
