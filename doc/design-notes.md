@@ -105,6 +105,28 @@ while the phase margin is 56.3 deg or more everywhere. gm/Cc moves with the rppd
 the MIM capacitance in the same direction at each corner, so holding the window would need a
 current that follows R·C; the row stays in signoff/pending.
 
+**Attempt 3 at loop_unity_gain, a nulling resistor that follows the load, narrowed the
+spread but missed.** The figures of the last whole run split into three factors: the load
+(5 mA over 0.1 mA, 1.16 to 1.30, from the light-load output pole near 2.5 MHz at tt, which
+moves with the pass device's gm), the temperature (−40 over 125 C, 1.12 to 1.22) and the
+corner (ff over ss, 1.46, close to the rppd sheet times the MIM capacitance, 1.222² = 1.49).
+The change: the fixed Rz became an NMOS in triode on the VOUT side of Cc, its gate from a
+diode fed a 1/500 copy of the pass current, so the zero sits on the output pole at every
+load and temperature; a 50 kOhm rppd holds its node at VOUT while the pass device is off
+(without it, start-up at ss_cold peaked at 1.787 V). With it the unity-gain frequency read
+1.394 to 2.323 MHz, 10 of 18 cases outside (tt 1.73 to 1.89, ss_cold 1.39 to 1.54, ff_hot
+2.15 to 2.32 MHz; `signoff sim signoff/geodrop.toml loop --corner C --samples 0` on a copy of
+commit 33319d0 with the change, extracted core). The spread within a corner fell from 1.43 to
+1.45 times to 1.08 to 1.11 times and the worst phase margin rose from 52.5 to 68.7 deg, with
+undershoot, release, line and load, Iq, the gain loop and start-up at ss_cold still met, but
+ff over ss stayed at 1.54. A scratch run with IBE a plain copy of the now flat IREF still
+read 1.49 times: the pair's gm differs between ss and ff (96.9 and 110.4 uS) on top of the
+MIM's 1.222. Even a gm flat over the corners would leave 1.222 times 1.08 to 1.11, that is
+1.32 to 1.36, against the window's 1.333: with a MIM Cc the row is out of reach unless the
+error amplifier's gm follows the MIM capacitance, which no device of the kit does. The
+change was not kept, since it leaves one more case outside; the row stays in
+signoff/pending with its three attempts.
+
 **The release peak crossed 1.32 V at ss_cold, 125 C.** The whole run at commit 5fa61e8 gave
 1.3269 V there (release_overshoot): with the new reference, IREF rises faster with
 temperature than the subtraction in gdr_bias was set for, so IBE, and with it the error
