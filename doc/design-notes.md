@@ -188,9 +188,37 @@ VTOP = 2·abs(Vtp) + (1 + c)·Vov(MR) follows twice the PMOS threshold: 1.896, 2
 1.784 V at tt, ss and ff (27 C, 3.3 V; trim bench, schematic), ±5.8 % against the own row's
 ±4 %. A VTOP flat in both temperature and process needs a flat absolute voltage, and a core
 of one device type with its threshold and UT alone has none; the reviewed suggestion, a term
-from the NMOS threshold that lowers Vov(MR) at the slow corner, is not yet tried. The trim
+from the NMOS threshold that lowers Vov(MR) at the slow corner, is attempt 3's first subject
+below. The trim
 rows hold with the re-centred tap (largest step 6.93 mV at ss_cold, span up 184.5 mV at
 ff_hot), and vtop_spread, re-centred on the new typical 1.895 V, stands in signoff/pending.
+
+**Attempt 3 at vtop_spread, a short-channel MP2, narrowed the spread but raised VTOP.** A
+VTOP flat in temperature equals the sum of its parts' thresholds extrapolated to 0 K, so its
+process spread is that of the 0 K threshold, whatever c or the copy ratio. Device runs
+(scratch decks, linear fits over −40, 27 and 125 C) give 1.031 V for the long PMOS with
++54.6 and −54.8 mV at ss and ff (5.3 %), and 0.871 V for the NMOS with +47.4 and −49.4 mV
+(5.4 to 5.7 %). The two thresholds move by the same fraction, so the reviewed NMOS-threshold
+term cancels the level along with the spread and cannot help. An rppd-set part of MR's
+current would move VTOP by at most about 17 mV at ss against at least 36 mV needed, and in
+the wrong direction at the ss_bcs crossing; the body effect moves with the threshold (3.5 %);
+the width changes nothing. Only the short-channel part of VSG moves the other way (−25.6 and
++26.6 mV at ss and ff between 6 and 0.4 um). The change built: MP2 as four 2.667u/0.4u devices
+in series (the same W/L), the copy into MR from 0.8 to 0.744 of the core current to
+re-balance the temperature slope, and the string's fixed part above the tap from 78 to 105
+units. With the schematic (`signoff sim signoff/geodrop.toml trim --corner C --samples 0
+--schematic` and the same for tempco, on a copy of commit 33319d0 and on the change), VTOP
+read 2.072, 2.136 and 2.012 V at tt, ss_cold and ff_hot (±3.0 %) against 1.895, 2.006 and
+1.784 V, so the row missed at all three corners on its level instead of at two on its
+spread; the trim and window rows held (windows 2.79, 2.15 and 4.77 mV). Each mV of spread
+removed this way costs about 4.3 mV of typical VTOP, and ±4 % needs at least about 2.03 V.
+The kit's statistics also draw the short-channel parameter independently of the threshold's
+(its ss and ff corners set them together), so in its global statistics the change spreads
+VTOP wider than the baseline (4.95 % against 4.59 % at 3 sigma, each parameter alone at
++3 sigma, root-sum-square). The change was not kept. A VTOP of sg13_hv devices that is flat
+in temperature moves by about ±5.3 % over the kit's corners; ±4 % needs an ingredient whose
+spread is independent of the threshold, a bandgap of HBTs or a resistor-set design that
+takes the sheet's spread. The row stays in signoff/pending with its three attempts.
 
 **The new reference's start-up left the pair blocked.** With only the pair's gate GA pulled
 low by the start-up device, a plain DC sweep at tt, 27 C, 2.7 V landed on VREF 0.126 V:
