@@ -17,9 +17,10 @@ rt0 0 t0 1k
 .nodeset v(xdut.xref.ga)={vdd} v(xdut.xref.xs)={vdd} v(xdut.xref.gs)={vdd} v(xdut.xref.dbc)={vdd}
 + v(xdut.xref.db)=0 v(xdut.xref.pd)={vdd} v(xdut.vref)=0 v(xdut.xref.vb)=0 v(xdut.xref.su)=0 v(xdut.iref)={vdd}
 .control
-* from the dead nodeset Newton may fail: the fallback transient then runs 50 us in 10 ns steps,
-* since the default 100 ns steps stopped with 'timestep too small' at ff_hot
-optran 1 1 1 10n 50u 0
+* from the dead nodeset Newton may fail: the fallback transient then runs 100 us in 5 ns steps,
+* since 100 ns steps stopped with 'timestep too small' at ff_hot and 10 ns steps at fast MOS
+* with slow passives
+optran 1 1 1 5n 100u 0
 save v(xdut.vref) v(vout)
 tran 100n 200u 0 500n
 meas tran vref_v find v(xdut.vref) at=200u

@@ -70,6 +70,11 @@ computes the code from that value and the tap's resistor ratios (`model/trim.py`
 
 ![Output noise density](plots/noise.png)
 
-## Area
-
 ## Matching
+
+The divider's MP2 and the reference's MR, whose thresholds must track, sit in two cells that
+are checked apart, and the kit's mismatch model knows area only. They are therefore matched
+by area: each is a 10u/6u device of 60 um², so their threshold difference has a standard
+deviation of about 0.8 mV (4.5 mV·um for sg13_hv_pmos). The gain stage's input pair is
+40u/4u (160 um² each) in common centroid, and MP1 and MP2 share one row with MP2 split either
+side of MP1.

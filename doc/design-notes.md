@@ -396,17 +396,19 @@ subtraction and the lineload and refdead fixes.
 | loadstep: undershoot, release peak | 68.1 mV, 1.3153 V | 60.9 mV, 1.1713 V | 53.6 mV, 1.1669 V |
 | lineload | 1.30 mV (second pass, after the supply fix) | 1.11 mV | 1.13 mV (27 and 125 C); −40 C not measured |
 | iq | 26.8 uA | 46.8 uA | 51.4 uA |
-| refdead (VREF) | 0.8946 V | not measured | 0.6992 V |
+| refdead (VREF) | 0.8946 V | 0.6995 V (second pass, 5 ns fallback steps) | 0.6992 V |
 
 Every row the crossings reach is met but vtop_spread and loop_unity_gain, which stand in
 signoff/pending. Four cases did not run in the first pass, each for want of an operating point, not a circuit
 that misbehaved: lineload at ss_bcs (its supply source was written as
 3.3 V, so at a 2.7 V corner its sweeps started 0.6 V from the nodeset; fixed, and the second
 pass, `signoff sim benches/crossings/geodrop.toml lineload --corner ss_bcs --samples 0` at
-commit 05c6dda, read 0.45, 1.30 and 1.14 mV at −40, 27 and 125 C), refdead at ff_wcs (Newton and the fallback transient both fail from the dead
-nodeset with the slow passives; the reference alone leaves its dead state there, 0.699 V),
+commit 05c6dda, read 0.45, 1.30 and 1.14 mV at −40, 27 and 125 C), refdead at ff_wcs (Newton and the fallback transient of 50 us in 10 ns steps both failed
+from the dead nodeset with the slow passives; with 100 us in 5 ns steps, now in
+refdead.sp, the second pass read VREF 0.6995 V and VOUT 1.128 V at 200 us, `signoff sim
+benches/crossings/geodrop.toml refdead --corner ff_wcs --samples 0`),
 and gainloop and lineload at ff_hot_2v7, −40 C (the decks pick their nodeset by supply, and
-2.7 V is the ss corner's). The three that still do not run are listed in signoff/pending. The quiescent current, a row
+2.7 V is the ss corner's). The two at ff_hot_2v7, −40 C still did not run in a second pass and are listed in signoff/pending. The quiescent current, a row
 at tt only, reaches 51.4 uA at ff_hot_2v7. The slow-MOS, fast-passive crossing is
 where the largest trim step (6.77 mV) and the release peak (1.3153 V, 4.7 mV from the limit)
 have least margin.
