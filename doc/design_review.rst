@@ -64,7 +64,9 @@ Review of the plan
      - The cancellation was too large to hold over corners and mismatch.
      - serious
      - Vov2 about 0.2 V, c = 2.5; MR of MP2's unit.
-     - temp_window, temp_window_mismatch at three corners.
+     - temp_window, temp_window_mismatch at three corners; the model bench prints both
+       sides of the cancellation at each corner (vref_side_mv, mp1_side_mv, about 60 mV
+       each at VSREF).
    * - R8
      - The loop's bandwidth window was empty at ss, 125 C, 0.1 mA.
      - serious
@@ -101,7 +103,8 @@ Review of the first cut (measured)
      - Loop margins were thin: 45.35 deg at ff_hot, 0.1 mA, 125 C.
      - serious
      - IBE shaped against process and temperature; faster G slew.
-     - phase_margin, gain_stage_phase_margin, loop_unity_gain.
+     - phase_margin, gain_stage_phase_margin; loop_unity_gain (missed, pending: out of
+       reach after three attempts).
    * - R12
      - Load release peaked at 1.3123 V (ss_cold, 125 C): G slewed at 0.45 V/us.
      - serious
@@ -138,7 +141,8 @@ Review of the amendment
      - A sheet-free VREF breaks the trim step at ss.
      - serious
      - Not met as planned: VTOP moves with twice abs(Vtp) (±5.8 %). The trim rows are kept
-       by re-centring the tap (LSB 6.3 mV at tt).
+       by re-centring the tap (LSB 6.3 mV at tt). Three attempts and the analysis in the
+       design notes show ±4 % out of reach with sg13_hv devices alone.
      - trim_step, trim_lsb, trim_span_up at every corner; own row vtop_spread (missed,
        pending).
    * - R16

@@ -28,7 +28,7 @@ def rows_of(path: Path) -> list[dict]:
 
 
 def number(x: float) -> str:
-    return f"{x:.4g}"
+    return f"{x:.5g}"
 
 
 def cell(values: list[float], unit: str) -> str:
@@ -76,7 +76,7 @@ def main(argv: list[str]) -> int:
             status += " (stretch)"
         if f"geodrop:spec:{row}" in pending:
             status += " (pending)"
-        about = re.sub(r"\s*\((model|transistors|model against transistors)\)\s*$", "", spec.get("about", ""))
+        about = re.sub(r"\s*\((model|transistors|schematic|model against transistors)\)\s*$", "", spec.get("about", ""))
         about = about.replace("|", "\\|")
         label = "model" if "(model" in spec.get("about", "") else "extracted core"
         lines.append(f"| `{row}` | {about} | {limit} | " + " | ".join(cell(by_corner[c], unit) for c in CORNERS)
