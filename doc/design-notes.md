@@ -399,17 +399,20 @@ subtraction and the lineload and refdead fixes.
 | refdead (VREF) | 0.8946 V | 0.6995 V (second pass, 5 ns fallback steps) | 0.6992 V |
 
 Every row the crossings reach is met but vtop_spread and loop_unity_gain, which stand in
-signoff/pending. Four cases did not run in the first pass, each for want of an operating point, not a circuit
-that misbehaved: lineload at ss_bcs (its supply source was written as
+signoff/pending. Four cases did not run in the first pass, each for want of an operating
+point, not a circuit that misbehaved: lineload at ss_bcs (its supply source was written as
 3.3 V, so at a 2.7 V corner its sweeps started 0.6 V from the nodeset; fixed, and the second
 pass, `signoff sim benches/crossings/geodrop.toml lineload --corner ss_bcs --samples 0` at
-commit 05c6dda, read 0.45, 1.30 and 1.14 mV at −40, 27 and 125 C), refdead at ff_wcs (Newton and the fallback transient of 50 us in 10 ns steps both failed
-from the dead nodeset with the slow passives; with 100 us in 5 ns steps, now in
-refdead.sp, the second pass read VREF 0.6995 V and VOUT 1.128 V at 200 us, `signoff sim
-benches/crossings/geodrop.toml refdead --corner ff_wcs --samples 0`),
-and gainloop and lineload at ff_hot_2v7, −40 C (the decks pick their nodeset by supply, and
-2.7 V is the ss corner's). The two at ff_hot_2v7, −40 C still did not run in a second pass and are listed in signoff/pending. The quiescent current, a row
-at tt only, reaches 51.4 uA at ff_hot_2v7. The slow-MOS, fast-passive crossing is
+commit 05c6dda, read 0.45, 1.30 and 1.14 mV at −40, 27 and 125 C), refdead at ff_wcs (Newton
+and the fallback transient of 50 us in 10 ns steps both failed from the dead nodeset with
+the slow passives; with 100 us in 5 ns steps, now in refdead.sp, the second pass read VREF
+0.6995 V and VOUT 1.128 V at 200 us, `signoff sim benches/crossings/geodrop.toml refdead
+--corner ff_wcs --samples 0`), and gainloop and lineload at ff_hot_2v7, −40 C (the decks
+pick their nodeset by supply, and 2.7 V is the ss corner's). The two at ff_hot_2v7, −40 C
+still did not run in a second pass at commit 7645178, which read 60.4 deg for gainloop at
+125 C and 1.13 and 0.70 mV for lineload at 27 and 125 C; they are listed in
+signoff/pending. The quiescent current,
+a row at tt only, reaches 51.4 uA at ff_hot_2v7. The slow-MOS, fast-passive crossing is
 where the largest trim step (6.77 mV) and the release peak (1.3153 V, 4.7 mV from the limit)
 have least margin.
 
