@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from common import ROOT, main_guard, run, settings, BenchError
+from common import ROOT, VOUT_WINDOW, VREF_WINDOW, main_guard, run, settings, BenchError
 from model import measure
 from model.geodrop import Divider, ErrorAmp, Geodrop, Reference, Tap, match_mv, noise_rms_uv, output_noise
 from model.trim import MID_CODE, code_bits
@@ -19,7 +19,7 @@ NOISE = "dec 20 10 100k"
 # the input device of that stage where the stage is not in the run.
 BIAS = """xref VIN GND VREF IREF gdr_ref
 xbias VIN GND IREF IBG IBE RDY gdr_bias
-cvref VREF GND 0.6p
+cvref VREF GND 0.6p   ; the gain stage's input gates
 """
 IBG_LOAD = "xibg IBG IBG GND GND sg13_hv_nmos w=4u l=4u   ; the gain stage's input diode\n"
 IBE_LOAD = "xibe IBE IBE VIN VIN sg13_hv_pmos w=80u l=1u ng=8 m=1   ; the error amplifier's input diode\n"
@@ -78,6 +78,15 @@ def read_noise(cfg: dict, tag: str, columns: int) -> tuple[np.ndarray, np.ndarra
     return f, y
 
 
+def live(values: np.ndarray, window: tuple[float, float], what: str) -> None:
+    """A block run in a dead state (the reference at zero current, VOUT at GND or VIN) voids
+    the model: raise unless every point lies in its window."""
+    lo, hi = window
+    bad = [v for v in values if not lo <= v <= hi]
+    if bad:
+        raise BenchError(f"model: {what} {bad[0]:.4f} V outside {window}: not a live operating point")
+
+
 def noise_lines(tag: str, out: str, source: str, spectra: str) -> str:
     return f"option temp=27\nnoise v({out}) {source} {NOISE}\nsetplot previous\nwrdata {tag}_noise.txt {spectra}"
 
@@ -89,6 +98,7 @@ def reference(cfg: dict, nodeset: list[str], noise: bool = True) -> tuple[Refere
             + (noise_lines("ref", "xdut.vref", "vsrc", "onoise_spectrum") if noise else "") + "\n.endc\n")
     run("model_ref", body, cfg)
     temps, y = read_sweeps(cfg, "ref", 2)
+    live(y[:, 0], VREF_WINDOW, "the reference's VREF")
     return Reference(temps, y[:, 0]), read_noise(cfg, "ref", 2) if noise else None
 
 
@@ -119,11 +129,13 @@ def gain_stage(cfg: dict, nodeset: list[str], noise: bool = True, taps: bool = T
     body = (block("gain", nodeset) + ".param delta=0\n"
             + "xdut vin 0 t5 t4 t3 t2 t1 t0 vrefi vsref gdr_model_gain\n"
             + "evref vg 0 xdut.vref 0 1\nvdelta vd vg dc {delta} ac 0\nrdelta vd vrefi 1k\n"
-            + "xcs vsref 0 cap_cmim w=25.82u l=25.82u\n" + pins
+            + "xcs vsref 0 cap_cmim w=25.82u l=25.82u   ; 1 pF, the error amplifier's input\n" + pins
             + "\n.control\n" + "\n".join(lines) + "\n.endc\n")
     run("model_gain", body, cfg)
     sweeps = [read_sweeps(cfg, f"gain{i}", 6) for i in range(len(DELTAS))]
     temps = sweeps[0][0]
+    for _, y in sweeps:
+        live(y[:, 0], VREF_WINDOW, "the gain stage's run: VREF")
     v0, vtop0, vsref0 = sweeps[1][1].T
     divider = Divider(temps, v0, np.array(DELTAS), np.array([y[:, 1] for _, y in sweeps]), vsref0 / vtop0)
     ratios = []
@@ -149,6 +161,8 @@ def amplifier(cfg: dict, nodeset: list[str], noise: bool = True) -> tuple[ErrorA
             + ".control\n" + "\n".join(lines) + "\n.endc\n")
     run("model_amp", body, cfg)
     sweeps = [read_sweeps(cfg, f"amp{i}", 2) for i in range(len(VSREFS))]
+    for _, y in sweeps:
+        live(y[:, 0], VOUT_WINDOW, "the amplifier's run: VOUT")
     amp = ErrorAmp(sweeps[0][0], np.array(VSREFS), np.array([y[:, 0] for _, y in sweeps]))
     return amp, read_noise(cfg, "amp", 4) if noise else None
 

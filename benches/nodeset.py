@@ -75,7 +75,9 @@ def solve(kit: Path, corner: str, temp: float = 27) -> list[str]:
     vout, vref = point.get("v(vout)"), point.get("v(xdut.vref)")
     if vout is None or vref is None or not (1.08 < vout < 1.32 and VREF_WINDOW[0] < vref < VREF_WINDOW[1]):
         sys.exit(f"nodeset: the {corner}, {temp:g} C solution is not live: VOUT {vout}, VREF {vref}")
-    lines = nodeset_lines(point)
+    # the rhigh units' thermal nodes (.dt) sit at 0 V with self-heating off: a third of the
+    # nets, and nothing for Newton to find
+    lines = [line for line in nodeset_lines(point) if not re.match(r"^\.nodeset v\(.*\.dt\)=", line)]
     print(f"nodeset: {corner}, {temp:g} C: {len(lines)} nets, VOUT {vout:.5f} V, VREF {vref:.5f} V")
     return lines
 

@@ -250,6 +250,11 @@ within 0.7 % of its neighbours with the tt, ss and ff models.
 
 ## Benches
 
+**The committed nodesets grew past 500 kB.** nodeset.inc and nodeset_gainloop.inc held
+every net of nine solutions (587 and 527 kB), and 432 of each solution's 1,317 nets were the
+rhigh units' thermal nodes, which sit at 0 V with self-heating off. Fix: benches/nodeset.py
+leaves them out (410 and 370 kB after `make nodeset`).
+
 **The live VOUT window was too narrow for the trim's extreme codes.** The trim bench
 checked every code against a VOUT window of 1.00 to 1.40 V, which code 63 of an untrimmed
 part at the top of trim_reach (1.32 V + 0.2 V) leaves. Fix: 0.85 to 1.55 V, which holds every

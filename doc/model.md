@@ -20,9 +20,9 @@ gives
     VTOP(VREF, T) = A(T) + B(T)·(VREF − V0(T)) + C(T)·(VREF − V0(T))²
 
 B is the divider's small-signal gain, 1 + c = 3.5 in the square law and 3.17 to 3.21 in the
-simulation at ff_hot (the model bench's run there). The same runs give the
-mid-code tap ratio r_mid(T) = VSREF/VTOP, whose small drift (about +1.4·10⁻³ from 27 to
-125 C at tt) comes from the switches' resistance. The tap ratio at every code, r(code), is
+simulation at ff_hot (model bench at commit b89c10b). The same runs give the
+mid-code tap ratio r_mid(T) = VSREF/VTOP, whose small drift (+1.4·10⁻³ from 27 to 125 C at
+tt, model bench at commit 05c6dda) comes from the switches' resistance. The tap ratio at every code, r(code), is
 read at 27 C from 16 runs, each a DC sweep of T1 and T0 with T5 to T2 set.
 
 The error amplifier and pass device run in unity gain at 1 mA and 100 pF with VSREF from a
@@ -30,23 +30,24 @@ source at 1.15, 1.20 and 1.25 V. A line through the three points gives
 
     VOUT = VOS(T) + G(T)·VSREF
 
-G lies within 2·10⁻⁵ of 1 and VOS between −0.19 and −0.06 mV at tt, so the amplifier adds
-little. The output is then
+G lies within 2·10⁻⁵ of 1 and VOS between −0.19 and −0.06 mV at tt (model bench at commit
+05c6dda), so the amplifier adds little. The output is then
 
     VOUT(code, T) = VOS(T) + G(T)·r(code)·(r_mid(T)/r_mid(27 C))·VTOP(VREF(T), T)
 
 The production trim of `model/trim.py` on VOUT(32, 27 C) gives the model's own code. The
 comparison with the transistors is made at the code that the trim picked for the
 transistors, so that a half-step difference in the trim decision is not counted as a model
-error, and the model's own code is printed beside it (code_model). In every run so far the
-two codes agree.
+error, and the model's own code is printed beside it (code_model). In the CI run at commit
+91141c7 the two codes agree at every corner.
 
 ## Divider of resistors
 
 With an rhigh divider of the same gain in place of MP1 and MP2, like resistors hold
 VTOP/VREF constant, so VTOP(T) = VREF(T)·VTOP(27 C)/VREF(27 C). The model trims that part
 in the same way and prints its window (rhigh_window_mv). It is the uncompensated design, and
-the figure shows what the PMOS divider buys: about 130 mV against 3.6 mV at tt.
+the figure shows what the PMOS divider buys: 133.8 mV against 3.63 mV at tt in the CI run at
+commit 91141c7.
 
 ## Noise
 
