@@ -39,7 +39,7 @@ The production trim of `model/trim.py` on VOUT(32, 27 C) gives the model's own c
 comparison with the transistors is made at the code that the trim picked for the
 transistors, so that a half-step difference in the trim decision is not counted as a model
 error, and the model's own code is printed beside it (code_model). In the CI run at commit
-91141c7 the two codes agree at every corner.
+3d06efe the two codes agree at every corner.
 
 ## Divider of resistors
 
@@ -47,7 +47,7 @@ With an rhigh divider of the same gain in place of MP1 and MP2, like resistors h
 VTOP/VREF constant, so VTOP(T) = VREF(T)·VTOP(27 C)/VREF(27 C). The model trims that part
 in the same way and prints its window (rhigh_window_mv). It is the uncompensated design, and
 the figure shows what the PMOS divider buys: 133.8 mV against 3.63 mV at tt in the CI run at
-commit 91141c7.
+commit 3d06efe.
 
 ## Noise
 
