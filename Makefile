@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := trim tempco startup startslow lineload loadstep iq loop gainloop noise refdead
+BENCHES := trim tempco startup startslow lineload loadstep iq loop gainloop noise refdead stress
 
 .PHONY: test pytest signoff typical nodeset extract crossings ztc vtop datasheet-plots window yield area plots layout layout-plot clean
 
@@ -22,7 +22,7 @@ signoff: layout
 	  signoff run $$c 2>&1 | tee build/signoff-$$n.log || status=1; \
 	done; exit $$status
 
-typical:
+typical: layout
 	@set -e; for b in $(BENCHES); do signoff sim signoff/geodrop.toml $$b --corner tt --samples 0; done
 
 nodeset: extract
@@ -33,10 +33,10 @@ extract: layout
 	signoff extract signoff/gdr_gain.toml gdr_gain
 	signoff extract signoff/gdr_ref.toml gdr_ref
 
-ztc:
+ztc: layout
 	$(PYTHON) doc/plots/ztc.py
 
-vtop:
+vtop: layout
 	$(PYTHON) doc/plots/vtop.py
 
 # The datasheet's transistor plots (trim, loadstep, loop, startup, noise) from the benches at tt

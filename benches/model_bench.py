@@ -177,7 +177,7 @@ def main() -> None:
     cfg = settings()
 
     # TRANSISTORS
-    code, temps, table = sweep(cfg)
+    code, _, temps, table = sweep(cfg)
     vout_tr = table[:, 0]
     nodeset = live_lines(cfg)
 
