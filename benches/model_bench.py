@@ -18,7 +18,7 @@ NOISE = "dec 20 10 100k"
 # Each block runs with its real bias (the reference and gdr_bias) and its real next stage, or
 # the input device of that stage where the stage is not in the run.
 BIAS = """xref VIN GND VREF IREF gdr_ref
-xbias VIN GND IREF IBG IBE RDY gdr_bias
+xbias VIN GND IREF IBG IBE RDY VG gdr_bias
 cvref VREF GND 0.6p   ; the gain stage's input gates
 """
 IBG_LOAD = "xibg IBG IBG GND GND sg13_hv_nmos w=4u l=4u   ; the gain stage's input diode\n"
