@@ -215,22 +215,22 @@ set x [row p $x $y0 VREF {{dummy 10 6} {xmr 10 6 GND GND VREF} {dummy 10 6}}]
 
 # ---- CHANNEL ----
 
-set nets {GND VIN VREF IREF GA GS XS DBC DB VB PD PDM PEM DM AM SM PM IM UM SU}
+set nets {GND VIN VREF IREF GA GS XS DBC DB VB PD PDM PEM DM AM SM PM IM UM SU PG}
 set i 0
 foreach net $nets { set track($net) [expr {$top + 3.0 + $i * 0.8}]; incr i }
 set chantop [expr {$top + 3.0 + $i * 0.8 + 1.0}]
 
 # ---- ROWS ABOVE THE CHANNEL ----
 
-# Start-up and cascode bias: long gates, each its own row
+# Start-up and cascode bias: long gates, two rows
 set ya [expr {$chantop + 4.0}]
 set top -1e9
-set x [row p 1.0 $ya VIN {{xpsu 0.3 600 SU GND VIN}} m5]
+set x [row p 1.0 $ya VIN {{xpsu 0.3 350 SU PG VIN} {xpg 0.3 250 PG PG VIN}} m5]
 set xlong $x
 set yb [expr {$top + 4.0}]
-set x [row p 7.0 $yb VIN {{xpvb 0.3 400 VB GND VIN}} m5]
+set x [row p 7.0 $yb VIN {{xpvb 0.3 200 VB PG VIN}} m5]
 set x [row n $x $yb GND {
-    {xnvb 0.5 30 VB VB GND} {xnsa0 0.3 40 GA SU GND} {xnsg 0.3 40 GS SU GND}} m5]
+    {xnvb 0.5 30 VB VB GND} {xng 1 2 PG PG GND} {xnsa0 0.3 40 GA SU GND} {xnsg 0.3 40 GS SU GND}} m5]
 
 # MIM cap beside them, plates down to the channel on Metal5
 proc mim {name w x y} {
