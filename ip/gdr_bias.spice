@@ -55,7 +55,9 @@ xcq Q VIN cap_cmim w=15u l=15u   ; 0.35 pF holds Q at VIN (RDY low) through a fa
 * and the pull-down's cascode at VG, so that no gate holds VIN against GND once RDY is high.
 xmo_p RDY IREF VIN VIN sg13_hv_pmos w=2u l=10u ng=1 m=1   ; one unit, 0.5 uA: off until IREF starts, so RDY stays low
 xmo_c RDY VG RX GND sg13_hv_nmos w=2u l=1u ng=1 m=1   ; cascode: RX stays below VG - Vth
-xmo_n RX Q GND GND sg13_hv_nmos w=2u l=1u ng=1 m=1   ; sinks many units while Q is high
+xmo_k Q VG QN GND sg13_hv_nmos w=1u l=1u ng=1 m=1   ; passes Q below VG - Vth: Q rides up to 80 mV above VIN as RS rises
+xmo_n RX QN GND GND sg13_hv_nmos w=8u l=0.6u ng=1 m=1   ; wide and short: holds RDY low from about 1.4 V of VIN, where QN is only near threshold
+xcr RDY GND cap_cmim w=6u l=6u   ; 55 fF against the RDY loads' gate coupling to VIN early in a ramp, before QN can hold RDY
 
 * GATE RAIL
 * VG = 7/8 VIN from a ratio of like resistors, 2.36 to 3.15 V over the input range at every
@@ -92,5 +94,7 @@ xrg_29 rg_28 rg_29 GND rhigh w=0.5u l=100u b=0 m=1
 xrg_30 rg_29 rg_30 GND rhigh w=0.5u l=100u b=0 m=1
 xrg_31 rg_30 rg_31 GND rhigh w=0.5u l=100u b=0 m=1
 xrg_32 rg_31 GND GND rhigh w=0.5u l=100u b=0 m=1
-xcg VG GND cap_cmim w=25u l=25u   ; 0.94 pF: a shifter's edge of a few fF moves VG by millivolts
+* The caps divide like the resistors, so that VG follows a fast ramp of VIN at 7/8 without lag.
+xcg VG GND cap_cmim w=12u l=12u   ; 0.22 pF
+xcgt VIN VG cap_cmim w=31.7u l=31.7u   ; 1.5 pF, 7 x xcg: with xcg 1.7 pF hold VG against a shifter's edge of a few fF
 .ends gdr_bias
