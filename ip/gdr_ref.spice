@@ -42,7 +42,7 @@ xpvb VB  PG VIN VIN sg13_hv_pmos w=0.3u l=200u ng=1 m=1  ; 80 nA: VB within 20 m
 xnvb VB  VB GND GND sg13_hv_nmos w=0.5u l=30u ng=1 m=1   ; VB about 0.9 V
 
 * START-UP
-xpsu SU  PG VIN VIN sg13_hv_pmos w=0.3u l=350u ng=1 m=1  ; 45 nA pull-up, overpowered by xnub once the core runs
+xpsu SU  PG VIN VIN sg13_hv_pmos w=0.3u l=150u ng=1 m=1  ; 100 nA pull-up, overpowered by xnub once the core runs
 xnsa0 GA SU GND GND sg13_hv_nmos w=0.3u l=40u ng=1 m=1   ; pulls the pair's gate low
 xnsg  GS SU GND GND sg13_hv_nmos w=0.3u l=40u ng=1 m=1   ; pulls xpt and the cascode on: with GS high xpbc blocks the pair
 

@@ -215,7 +215,7 @@ set x [row p $x $y0 VREF {{dummy 10 6} {xmr 10 6 GND GND VREF} {dummy 10 6}}]
 
 # ---- CHANNEL ----
 
-set nets {GND VIN VREF IREF GA GS XS DBC DB VB PD PDM PEM DM AM SM PM IM UM SU PG}
+set nets {PG GND VIN VREF IREF GA GS XS DBC DB VB PD PDM PEM DM AM SM PM IM UM SU}
 set i 0
 foreach net $nets { set track($net) [expr {$top + 3.0 + $i * 0.8}]; incr i }
 set chantop [expr {$top + 3.0 + $i * 0.8 + 1.0}]
@@ -225,7 +225,7 @@ set chantop [expr {$top + 3.0 + $i * 0.8 + 1.0}]
 # Start-up and cascode bias: long gates, two rows
 set ya [expr {$chantop + 4.0}]
 set top -1e9
-set x [row p 1.0 $ya VIN {{xpsu 0.3 350 SU PG VIN} {xpg 0.3 250 PG PG VIN}} m5]
+set x [row p 1.0 $ya VIN {{xpsu 0.3 150 SU PG VIN} {xpg 0.3 250 PG PG VIN}} m5]
 set xlong $x
 set yb [expr {$top + 4.0}]
 set x [row p 7.0 $yb VIN {{xpvb 0.3 200 VB PG VIN}} m5]
