@@ -6,7 +6,11 @@ vref vrefs 0 dc 0.81
 rref vrefs vref 100k
 ibg vin ibg dc 2u
 rrdy vin rdy 1k
-xgain vin 0 vref ibg rdy fb fb t5 t4 t3 t2 t1 t0 vsref gdr_gain
+* Stand-in for gdr_bias's gate rail: 7/8 of the supply behind its 1.05 MOhm and 0.94 pF
+vvg vgs 0 dc {0.875*vdd}
+rvg vgs vg 1.05meg
+cvg vg 0 0.94p
+xgain vin 0 vref ibg rdy vg fb fb t5 t4 t3 t2 t1 t0 vsref gdr_gain
 xload vsref 0 cap_cmim w=25.82u l=25.82u
 rt5 vin t5 1k
 rt4 0 t4 1k

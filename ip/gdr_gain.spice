@@ -24,7 +24,7 @@ x1 a m GND gdr_gain_u16
 x2 m b GND gdr_gain_u16
 .ends gdr_gain_u32
 
-.subckt gdr_gain VIN GND VREF IBG RDY FBI FBO T5 T4 T3 T2 T1 T0 VSREF
+.subckt gdr_gain VIN GND VREF IBG RDY VG FBI FBO T5 T4 T3 T2 T1 T0 VSREF
 
 * BIAS
 xmnb IBG IBG GND GND sg13_hv_nmos w=4u l=4u       ; diode for 2 uA: W/L 1, Vov ~0.2 V
@@ -50,22 +50,37 @@ xmpo VTOP dp VIN VIN sg13_hv_pmos w=8u l=2u       ; 1:4, at most 5.2 uA: 3 x div
 xmp1 FBO FBO VTOP VTOP sg13_hv_pmos w=2u l=7.5u   ; W/L of MP2 / 6.25: c = 2.5, own well at VTOP
 xmp2 GND GND FBO FBO sg13_hv_pmos w=10u l=6u      ; MR's unit, 60 um^2, own well at FBO
 
-* TRIM INVERTERS
-xi5p b5 T5 VIN VIN sg13_hv_pmos w=1u l=0.45u
-xi5n b5 T5 GND GND sg13_hv_nmos w=0.5u l=0.45u
-xi4p b4 T4 VIN VIN sg13_hv_pmos w=1u l=0.45u
-xi4n b4 T4 GND GND sg13_hv_nmos w=0.5u l=0.45u
-xi3p b3 T3 VIN VIN sg13_hv_pmos w=1u l=0.45u
-xi3n b3 T3 GND GND sg13_hv_nmos w=0.5u l=0.45u
-xi2p b2 T2 VIN VIN sg13_hv_pmos w=1u l=0.45u
-xi2n b2 T2 GND GND sg13_hv_nmos w=0.5u l=0.45u
-xi1p b1 T1 VIN VIN sg13_hv_pmos w=1u l=0.45u
-xi1n b1 T1 GND GND sg13_hv_nmos w=0.5u l=0.45u
-xi0p b0 T0 VIN VIN sg13_hv_pmos w=1u l=0.45u
-xi0n b0 T0 GND GND sg13_hv_nmos w=0.5u l=0.45u
+* PIN CLAMPS AND TRIM INVERTERS
+* The pins swing to VIN and the inverters run from VG: each pin passes an NMOS with its gate at
+* VG, and a keeper lifts the inverter's input the last threshold to VG, so that no inverter
+* conducts and no pin draws current at VIN or GND.
+xc5 i5 VG T5 GND sg13_hv_nmos w=1u l=0.6u      ; clamp: VG across its gate against a grounded pin, rated length
+xk5 i5 b5 VG VG sg13_hv_pmos w=0.5u l=2u        ; keeper, weak so that the clamp overrides it
+xi5p b5 i5 VG VG sg13_hv_pmos w=0.5u l=4u      ; long: VG is a 1 MOhm rail, and at l=0.5u the op fell back to a transient at 21 of 64 codes
+xi5n b5 i5 GND GND sg13_hv_nmos w=0.5u l=2u     ; six times its PMOS: trips below VG less the clamp's threshold
+xc4 i4 VG T4 GND sg13_hv_nmos w=1u l=0.6u
+xk4 i4 b4 VG VG sg13_hv_pmos w=0.5u l=2u
+xi4p b4 i4 VG VG sg13_hv_pmos w=0.5u l=4u
+xi4n b4 i4 GND GND sg13_hv_nmos w=0.5u l=2u
+xc3 i3 VG T3 GND sg13_hv_nmos w=1u l=0.6u
+xk3 i3 b3 VG VG sg13_hv_pmos w=0.5u l=2u
+xi3p b3 i3 VG VG sg13_hv_pmos w=0.5u l=4u
+xi3n b3 i3 GND GND sg13_hv_nmos w=0.5u l=2u
+xc2 i2 VG T2 GND sg13_hv_nmos w=1u l=0.6u
+xk2 i2 b2 VG VG sg13_hv_pmos w=0.5u l=2u
+xi2p b2 i2 VG VG sg13_hv_pmos w=0.5u l=4u
+xi2n b2 i2 GND GND sg13_hv_nmos w=0.5u l=2u
+xc1 i1 VG T1 GND sg13_hv_nmos w=1u l=0.6u
+xk1 i1 b1 VG VG sg13_hv_pmos w=0.5u l=2u
+xi1p b1 i1 VG VG sg13_hv_pmos w=0.5u l=4u
+xi1n b1 i1 GND GND sg13_hv_nmos w=0.5u l=2u
+xc0 i0 VG T0 GND sg13_hv_nmos w=1u l=0.6u
+xk0 i0 b0 VG VG sg13_hv_pmos w=0.5u l=2u
+xi0p b0 i0 VG VG sg13_hv_pmos w=0.5u l=4u
+xi0n b0 i0 GND GND sg13_hv_nmos w=0.5u l=2u
 
 * UPPER STRING
-* PMOS at 1.8-2.2 V with gate at GND: Ron*W/L ~20 kOhm at tt 27 C; W/L = 20k/(eps 2^k u).
+* PMOS at 1.8-2.35 V with gate at GND (on) or VG (off): Ron*W/L ~20 kOhm at tt 27 C; W/L = 20k/(eps 2^k u).
 xru5 VTOP a5 GND gdr_gain_u32
 xsu5 VTOP b5 a5 VTOP sg13_hv_pmos w=2.12u l=0.45u m=3    ; W/L 4.7: Ron ~ 0.0067 x 32 u
 xru4 a5 a4 GND gdr_gain_u16
@@ -94,23 +109,25 @@ xrb4 rb3 rb4 GND gdr_gain_u32
 xrb5 rb4 rb5 GND gdr_gain_u16
 xrb6 rb5 rb6 GND gdr_gain_u8
 xrb7 rb6 c0 GND gdr_gain_u4
-* NMOS at 0-0.45 V with gate at VIN: Ron*W/L ~3.3 kOhm at tt 27 C, 3.3 V.
+* NMOS near 0.2 V with gate at VG (2.89 V at 3.3 V in): Ron*W/L ~3.9 kOhm at tt 27 C; rated length.
 xrl0 c0 c1 GND gdr_gain_u1
-xsl0 c0 b0 c1 GND sg13_hv_nmos w=11.1u l=0.45u m=3       ; W/L 24.6: 0.0067 x 1 u
+xsl0 c0 b0 c1 GND sg13_hv_nmos w=16.5u l=0.6u m=3        ; W/L 27.5: 0.0067 x 1 u
 xrl1 c1 c2 GND gdr_gain_u2
-xsl1 c1 b1 c2 GND sg13_hv_nmos w=5.53u l=0.45u m=3       ; W/L 12.3: 0.0067 x 2 u
+xsl1 c1 b1 c2 GND sg13_hv_nmos w=8.25u l=0.6u m=3        ; W/L 13.8: 0.0067 x 2 u
 xrl2 c2 c3 GND gdr_gain_u4
-xsl2 c2 b2 c3 GND sg13_hv_nmos w=2.77u l=0.45u m=3       ; W/L 6.15: 0.0067 x 4 u
+xsl2 c2 b2 c3 GND sg13_hv_nmos w=4.13u l=0.6u m=3        ; W/L 6.88: 0.0067 x 4 u
 xrl3 c3 c4 GND gdr_gain_u8
-xsl3 c3 b3 c4 GND sg13_hv_nmos w=1.38u l=0.45u m=3       ; W/L 3.07: 0.0067 x 8 u
+xsl3 c3 b3 c4 GND sg13_hv_nmos w=2.06u l=0.6u m=3        ; W/L 3.44: 0.0067 x 8 u
 xrl4 c4 c5 GND gdr_gain_u16
-xsl4 c4 b4 c5 GND sg13_hv_nmos w=0.69u l=0.45u m=3       ; W/L 1.54: 0.0067 x 16 u
+xsl4 c4 b4 c5 GND sg13_hv_nmos w=1.03u l=0.6u m=3        ; W/L 1.72: 0.0067 x 16 u
 xrl5 c5 GND GND gdr_gain_u32
-xsl5 c5 b5 GND GND sg13_hv_nmos w=0.5u l=1u m=3          ; W/L 0.5 sets 0.0067 x 32 u; at l=0.65u the 31 to 32 step ran 4 % long
+xsl5 c5 b5 GND GND sg13_hv_nmos w=0.57u l=1u m=3         ; W/L 0.57 sets 0.0067 x 32 u; at l=0.6u (w 0.51u) the 31 to 32 step ran 4 % long
 
 * VSREF HOLD AND SOFT START
-xirp rdyb RDY VIN VIN sg13_hv_pmos w=1u l=0.45u     ; RDY inverter
-xirn rdyb RDY GND GND sg13_hv_nmos w=0.5u l=0.45u
-xmh VSREF rdyb GND GND sg13_hv_nmos w=2u l=0.45u    ; holds VSREF at GND while RDY is low
+xcr ir VG RDY GND sg13_hv_nmos w=1u l=0.6u        ; RDY clamp, as the pins'
+xkr ir rdyb VG VG sg13_hv_pmos w=0.5u l=2u
+xirp rdyb ir VG VG sg13_hv_pmos w=0.5u l=4u        ; RDY inverter on VG
+xirn rdyb ir GND GND sg13_hv_nmos w=0.5u l=2u
+xmh VSREF rdyb GND GND sg13_hv_nmos w=2u l=0.6u    ; holds VSREF at GND while RDY is low; VG on its gate
 xcs VSREF GND cap_cmim w=60u l=60u                  ; 5.4 pF on the tap's 0.45 MOhm: 2.5 us soft start
 .ends gdr_gain
