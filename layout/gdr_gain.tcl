@@ -50,8 +50,8 @@ proc at {pin} {
 }
 
 # Channel: one Metal4 track a net; Metal3 stubs rise from the row below, Metal5 stubs fall from above
-set nets {GND VIN VREF IBG RDY FBI FBO T5 T4 T3 T2 T1 T0 VSREF pb tail d1 X dp sl VTOP rdyb
-          b5 b4 b3 b2 b1 b0 a5 a4 a3 a2 a1 a0 c0 c1 c2 c3 c4 c5}
+set nets {GND VIN VREF IBG RDY VG FBI FBO T5 T4 T3 T2 T1 T0 VSREF pb tail d1 X dp sl VTOP ir rdyb
+          i5 i4 i3 i2 i1 i0 b5 b4 b3 b2 b1 b0 a5 a4 a3 a2 a1 a0 c0 c1 c2 c3 c4 c5}
 set rowtop 26.0
 set pitch 0.8
 set i 0
@@ -219,15 +219,18 @@ foreach {name type w l nf d gate s b} {
     set x [expr {[mos $name $type $x $w $l $nf $d $gate $s $b] + $gap}]
 }
 
-# ---- RDY HOLD, TRIM INVERTERS AND SWITCHES ----
+# ---- RDY HOLD, PIN CLAMPS, TRIM INVERTERS AND SWITCHES ----
 
 set row {
-    xirp p 1 0.45 1 rdyb RDY VIN VIN
-    xirn n 0.5 0.45 1 rdyb RDY GND GND
-    xmh n 2 0.45 1 VSREF rdyb GND GND
+    xcr n 1 0.6 1 ir VG RDY GND
+    xkr p 0.5 2 1 ir rdyb VG VG
+    xirp p 0.5 4 1 rdyb ir VG VG
+    xirn n 0.5 2 1 rdyb ir GND GND
+    xmh n 2 0.6 1 VSREF rdyb GND GND
 }
 foreach k {5 4 3 2 1 0} {
-    lappend row xi${k}p p 1 0.45 1 b$k T$k VIN VIN xi${k}n n 0.5 0.45 1 b$k T$k GND GND
+    lappend row xc$k n 1 0.6 1 i$k VG T$k GND xk$k p 0.5 2 1 i$k b$k VG VG \
+        xi${k}p p 0.5 4 1 b$k i$k VG VG xi${k}n n 0.5 2 1 b$k i$k GND GND
 }
 lappend row \
     xsu5 p 2.12 0.45 3 VTOP b5 a5 VTOP \
@@ -236,12 +239,12 @@ lappend row \
     xsu2 p 17 0.45 3 a3 b2 a2 VTOP \
     xsu1 p 16.95 0.45 6 a2 b1 a1 VTOP \
     xsu0 p 14.55 0.45 14 a1 b0 a0 VTOP \
-    xsl0 n 11.1 0.45 3 c0 b0 c1 GND \
-    xsl1 n 5.53 0.45 3 c1 b1 c2 GND \
-    xsl2 n 2.77 0.45 3 c2 b2 c3 GND \
-    xsl3 n 1.38 0.45 3 c3 b3 c4 GND \
-    xsl4 n 0.69 0.45 3 c4 b4 c5 GND \
-    xsl5 n 0.5 1 3 c5 b5 GND GND
+    xsl0 n 16.5 0.6 3 c0 b0 c1 GND \
+    xsl1 n 8.25 0.6 3 c1 b1 c2 GND \
+    xsl2 n 4.13 0.6 3 c2 b2 c3 GND \
+    xsl3 n 2.06 0.6 3 c3 b3 c4 GND \
+    xsl4 n 1.03 0.6 3 c4 b4 c5 GND \
+    xsl5 n 0.57 1 3 c5 b5 GND GND
 foreach {name type w l nf d gate s b} $row {
     set x [expr {[mos $name $type $x $w $l $nf $d $gate $s $b] + $gap}]
 }
@@ -383,7 +386,7 @@ foreach net $nets {
     rect m4 [expr {[lindex $xs 0] - 0.5}] [expr {$track($net) - 0.15}] \
         [expr {[lindex $xs end] + 0.5}] [expr {$track($net) + 0.15}]
 }
-foreach net {VIN GND VREF IBG RDY FBI FBO T5 T4 T3 T2 T1 T0 VSREF} {
+foreach net {VIN GND VREF IBG RDY VG FBI FBO T5 T4 T3 T2 T1 T0 VSREF} {
     set lx [expr {[lindex [lsort -real $reach($net)] 0]}]
     box values [g $lx]um [g [expr {$track($net) - 0.15}]]um [g [expr {$lx + 0.3}]]um [g [expr {$track($net) + 0.15}]]um
     label $net c m4
