@@ -81,18 +81,19 @@ xi0n b0 i0 GND GND sg13_hv_nmos w=0.5u l=2u
 
 * UPPER STRING
 * PMOS at 1.8-2.35 V with gate at GND (on) or VG (off): Ron*W/L ~20 kOhm at tt 27 C; W/L = 20k/(eps 2^k u).
+* Rated length: before VTOP rises, an off switch holds VG against its well.
 xru5 VTOP a5 GND gdr_gain_u32
-xsu5 VTOP b5 a5 VTOP sg13_hv_pmos w=2.12u l=0.45u m=3    ; W/L 4.7: Ron ~ 0.0067 x 32 u
+xsu5 VTOP b5 a5 VTOP sg13_hv_pmos w=2.36u l=0.5u m=3     ; W/L 4.7: Ron ~ 0.0067 x 32 u
 xru4 a5 a4 GND gdr_gain_u16
-xsu4 a5 b4 a4 VTOP sg13_hv_pmos w=4.24u l=0.45u m=3      ; W/L 9.4: 0.0067 x 16 u
+xsu4 a5 b4 a4 VTOP sg13_hv_pmos w=4.71u l=0.5u m=3       ; W/L 9.4: 0.0067 x 16 u
 xru3 a4 a3 GND gdr_gain_u8
-xsu3 a4 b3 a3 VTOP sg13_hv_pmos w=8.48u l=0.45u m=3      ; W/L 18.9: 0.0067 x 8 u
+xsu3 a4 b3 a3 VTOP sg13_hv_pmos w=9.42u l=0.5u m=3       ; W/L 18.9: 0.0067 x 8 u
 xru2 a3 a2 GND gdr_gain_u4
-xsu2 a3 b2 a2 VTOP sg13_hv_pmos w=17u l=0.45u m=3        ; W/L 37.7: 0.0067 x 4 u
+xsu2 a3 b2 a2 VTOP sg13_hv_pmos w=18.9u l=0.5u m=3       ; W/L 37.7: 0.0067 x 4 u
 xru1 a2 a1 GND gdr_gain_u2
-xsu1 a2 b1 a1 VTOP sg13_hv_pmos w=33.9u l=0.45u m=3      ; W/L 75: 0.0067 x 2 u
+xsu1 a2 b1 a1 VTOP sg13_hv_pmos w=37.7u l=0.5u m=3       ; W/L 75: 0.0067 x 2 u
 xru0 a1 a0 GND gdr_gain_u1
-xsu0 a1 b0 a0 VTOP sg13_hv_pmos w=67.9u l=0.45u ng=4 m=3 ; W/L 151: 0.0067 x 1 u
+xsu0 a1 b0 a0 VTOP sg13_hv_pmos w=75.4u l=0.5u ng=4 m=3  ; W/L 151: 0.0067 x 1 u
 * RA0 = 78 u = 2 x 32 + 8 + 4 + 2
 xra1 a0 ra1 GND gdr_gain_u32
 xra2 ra1 ra2 GND gdr_gain_u32

@@ -233,12 +233,12 @@ foreach k {5 4 3 2 1 0} {
         xi${k}p p 0.5 4 1 b$k i$k VG VG xi${k}n n 0.5 2 1 b$k i$k GND GND
 }
 lappend row \
-    xsu5 p 2.12 0.45 3 VTOP b5 a5 VTOP \
-    xsu4 p 4.24 0.45 3 a5 b4 a4 VTOP \
-    xsu3 p 8.48 0.45 3 a4 b3 a3 VTOP \
-    xsu2 p 17 0.45 3 a3 b2 a2 VTOP \
-    xsu1 p 16.95 0.45 6 a2 b1 a1 VTOP \
-    xsu0 p 14.55 0.45 14 a1 b0 a0 VTOP \
+    xsu5 p 2.36 0.5 3 VTOP b5 a5 VTOP \
+    xsu4 p 4.71 0.5 3 a5 b4 a4 VTOP \
+    xsu3 p 9.42 0.5 3 a4 b3 a3 VTOP \
+    xsu2 p 18.9 0.5 3 a3 b2 a2 VTOP \
+    xsu1 p 18.85 0.5 6 a2 b1 a1 VTOP \
+    xsu0 p 16.15 0.5 14 a1 b0 a0 VTOP \
     xsl0 n 16.5 0.6 3 c0 b0 c1 GND \
     xsl1 n 8.25 0.6 3 c1 b1 c2 GND \
     xsl2 n 4.13 0.6 3 c2 b2 c3 GND \
