@@ -4,7 +4,7 @@ rsrc vsrc vin 1
 cvin vin 0 1n
 xref  vin 0 vref iref gdr_ref
 xbias vin 0 iref ibg ibe rdy vg gdr_bias
-xgain vin 0 vref ibg rdy fbi fbo t5 t4 t3 t2 t1 t0 vsref gdr_gain
+xgain vin 0 vref ibg rdy vg fbi fbo t5 t4 t3 t2 t1 t0 vsref gdr_gain
 xea   vin 0 vout vsref ibe rdy g cx gdr_ea
 xpass vin g vout cx gdr_pass
 vinj fbi fbo dc 0 ac 1

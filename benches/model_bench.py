@@ -27,7 +27,7 @@ BLOCKS = {
     "ref": ("VIN GND", BIAS + IBG_LOAD + IBE_LOAD),
     "gain": ("VIN GND T5 T4 T3 T2 T1 T0 VREFI VSREF",
              BIAS + IBE_LOAD
-             + "xgain VIN GND VREFI IBG RDY FB FB T5 T4 T3 T2 T1 T0 VSREF gdr_gain\n"),
+             + "xgain VIN GND VREFI IBG RDY VG FB FB T5 T4 T3 T2 T1 T0 VSREF gdr_gain\n"),
     "amp": ("VIN GND VOUT VS",
             BIAS + IBG_LOAD
             + "xea VIN GND VOUT VS IBE RDY G CX gdr_ea\nxpass VIN G VOUT CX gdr_pass\n"),
@@ -36,7 +36,7 @@ SUPPLY = "vsrc vsrc 0 dc {vdd} ac 0\nrsrc vsrc vin 1\ncvin vin 0 1n\n"
 # nets of the regulator's own solution that a block run shares, by block
 SHARED = {
     "ref": ("xref.", "xbias.", "vref", "iref", "ibg", "ibe", "rdy"),
-    "gain": ("xref.", "xbias.", "xgain.", "vref", "iref", "ibg", "ibe", "rdy", "fb"),
+    "gain": ("xref.", "xbias.", "xgain.", "vref", "iref", "ibg", "ibe", "rdy", "fb", "vg"),
     "amp": ("xref.", "xbias.", "xea.", "xpass.", "vref", "iref", "ibg", "ibe", "rdy", "g", "cx"),
 }
 
