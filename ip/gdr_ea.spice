@@ -35,19 +35,34 @@ xm8 NBN DP GND GND sg13_hv_nmos w=12u l=4u ng=1 m=1
 * A second pair sees the same input and is off while the loop is settled: its INP side carries
 * half of its tail, and a source of 0.6 of the tail holds node BZ at VIN. Once VSENSE runs
 * 10 to 20 mV above VSREF, the excess over that source flows in the diode xmz and is copied
-* 16 times into G. The small-signal loop never sees it.
-xmzt BT NB GND GND sg13_hv_nmos w=20u l=2u ng=2 m=1   ; 4 x xmb0 = IBE/2, tail of the boost pair
-xmza BZ INP BT GND sg13_hv_nmos w=20u l=1u ng=2 m=1   ; weak inversion for a sharp threshold
-xmzb VIN INN BT GND sg13_hv_nmos w=20u l=1u ng=2 m=1
-xmzc BZ IBE VIN VIN sg13_hv_pmos w=24u l=1u ng=2 m=1   ; 0.6 of the boost tail: sets the threshold
+* 16 times into G and 800 times into a sink at VSENSE. The small-signal loop never sees either.
+xmzt BT NB GND GND sg13_hv_nmos w=40u l=2u ng=4 m=1   ; 8 x xmb0 = IBE, tail of the boost pair
+xmza BZ INP BT GND sg13_hv_nmos w=40u l=1u ng=4 m=1   ; weak inversion for a sharp threshold
+xmzb VIN INN BT GND sg13_hv_nmos w=40u l=1u ng=4 m=1
+xmzc BZ IBE VIN VIN sg13_hv_pmos w=48u l=1u ng=4 m=1   ; 0.6 of the boost tail: sets the threshold
 xmz BZ BZ VIN VIN sg13_hv_pmos w=2u l=1u ng=1 m=1
-xmzo G BZ VIN VIN sg13_hv_pmos w=32u l=1u ng=4 m=1   ; 16 x xmz, up to about 9 uA into G at tt
+
+* BOOST INTO G AND ITS BRAKE
+* The boost reaches G through a 1/25 replica of the pass device, so it can never source more
+* than the pass current over 25: it fades out as the pass turns off, instead of driving G past
+* the light-load level and leaving a dip after the release.
+xmzr BR G VIN VIN sg13_hv_pmos w=40u l=0.5u ng=1 m=1   ; pass W/L over 25: 4 uA at 0.1 mA
+xmzo G BZ BR VIN sg13_hv_pmos w=32u l=1u ng=4 m=1   ; 16 x xmz
+
+* RELEASE SINK
+* Takes the charge that the pass device delivers while G is still rising straight from the
+* output, through the sense line: 100 pF rises 10 mV for each microampere-microsecond.
+xmzs KD BZ VIN VIN sg13_hv_pmos w=32u l=1u ng=4 m=1   ; 16 x xmz into the sink's diode
+xmkd KD KD GND GND sg13_hv_nmos w=2u l=1u ng=1 m=1
+xmk INP KD GND GND sg13_hv_nmos w=100u l=1u ng=10 m=1   ; 50 x xmkd, off (KD near 0.2 V) while settled
 
 * START-UP HOLD
 xms G RDY VIN VIN sg13_hv_pmos w=4u l=0.5u ng=1 m=1   ; G within 20 mV of VIN against the full folding current
 * One long gate, not a stack: a stack's inner nodes float once a device turns off, and one was
-* driven to -10 V in the start-up transient and stalled the simulation.
-xmu1 G GND VIN VIN sg13_hv_pmos w=0.3u l=1200u ng=1 m=1   ; 50 MOhm, 8-25 nA: no bias means no pass current
+* driven to -10 V in the start-up transient and stalled the simulation. Its gate is the NMOS
+* cascode bias, about 1 V while biased, so it holds at most VIN - 1 V; with no bias VBNC falls
+* to GND and the pull-up holds G at VIN.
+xmu1 G VBNC VIN VIN sg13_hv_pmos w=0.3u l=1200u ng=1 m=1   ; weak: no bias means no pass current
 
 * COMPENSATION NODE
 xrl G CX GND rhigh w=4u l=0.5u b=0 m=1   ; direct Miller: CX is G through 0.2 kOhm, in series with Rz
