@@ -52,11 +52,17 @@ xmzo G BZ BR VIN sg13_hv_pmos w=32u l=1u ng=4 m=1   ; 16 x xmz
 * RELEASE SINK
 * Takes the charge that the pass device delivers while G is still rising straight from the
 * output, through the sense line: 100 pF rises 10 mV for each microampere-microsecond.
-xmzs KD BZ VIN VIN sg13_hv_pmos w=32u l=1u ng=4 m=1   ; 16 x xmz into the sink's diode
+xmzs KS BZ VIN VIN sg13_hv_pmos w=32u l=1u ng=4 m=1   ; 16 x xmz into the sink's diode
+xmzk KD VBPC KS VIN sg13_hv_pmos w=32u l=1u ng=4 m=1   ; cascode: keeps VIN - 0.2 V off xmzs's gate to drain
 xmkd KD KD GND GND sg13_hv_nmos w=2u l=1u ng=1 m=1
 xmk INP KD GND GND sg13_hv_nmos w=100u l=1u ng=10 m=1   ; 50 x xmkd, off (KD near 0.2 V) while settled
 
 * START-UP HOLD
+* While RDY is low the folding nodes and BZ are held at VIN: with no current in them, IBE's
+* rise at the bias start-up coupled them 74 mV above VIN, past the input pair's ramp limit.
+xmh1 FP RDY VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+xmh2 FN RDY VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+xmh3 BZ RDY VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 xms G RDY VIN VIN sg13_hv_pmos w=4u l=0.5u ng=1 m=1   ; G within 20 mV of VIN against the full folding current
 * One long gate, not a stack: a stack's inner nodes float once a device turns off, and one was
 * driven to -10 V in the start-up transient and stalled the simulation. Its gate is the NMOS
