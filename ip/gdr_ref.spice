@@ -34,15 +34,15 @@ xcref VREF GND cap_cmim w=20u l=20u                     ; 0.6 pF, shunts supply 
 * PULL-UP GATE BIAS
 * The pull-ups' gates sit on PG, one NMOS VGS above GND, so that none holds VIN across its gate;
 * the diode pair conducts from the first volt of the ramp and needs no core current.
-xpg  PG  PG VIN VIN sg13_hv_pmos w=0.3u l=250u ng=1 m=1  ; 40 nA at 3.3 V
+xpg  PG  PG VIN VIN sg13_hv_pmos w=0.3u l=250u ng=1 m=1  ; 75 nA at 3.3 V
 xng  PG  PG GND GND sg13_hv_nmos w=1u l=2u ng=1 m=1      ; weak inversion: PG 0.45 V at ff, 125 C, VSG at most 3.15 V
 
 * CASCODE BIAS
-xpvb VB  PG VIN VIN sg13_hv_pmos w=0.3u l=200u ng=1 m=1  ; 80 nA: VB within 20 mV of its old gate-at-GND value at 2.7 V
+xpvb VB  PG VIN VIN sg13_hv_pmos w=0.3u l=200u ng=1 m=1  ; 95 nA at 3.3 V: VB within 15 mV of its gate-at-GND value at 2.7 V
 xnvb VB  VB GND GND sg13_hv_nmos w=0.5u l=30u ng=1 m=1   ; VB about 0.9 V
 
 * START-UP
-xpsu SU  PG VIN VIN sg13_hv_pmos w=0.3u l=150u ng=1 m=1  ; 100 nA pull-up, overpowered by xnub once the core runs
+xpsu SU  PG VIN VIN sg13_hv_pmos w=0.3u l=150u ng=1 m=1  ; 125 nA pull-up, overpowered by xnub once the core runs
 xnsa0 GA SU GND GND sg13_hv_nmos w=0.3u l=40u ng=1 m=1   ; pulls the pair's gate low
 xnsg  GS SU GND GND sg13_hv_nmos w=0.3u l=40u ng=1 m=1   ; pulls xpt and the cascode on: with GS high xpbc blocks the pair
 
