@@ -131,4 +131,9 @@ xirp rdyb ir VG VG sg13_hv_pmos w=0.5u l=4u        ; RDY inverter on VG
 xirn rdyb ir GND GND sg13_hv_nmos w=0.5u l=2u
 xmh VSREF rdyb GND GND sg13_hv_nmos w=2u l=0.6u    ; holds VSREF at GND while RDY is low; VG on its gate
 xcs VSREF GND cap_cmim w=60u l=60u                  ; 5.4 pF on the tap's 0.45 MOhm: 2.5 us soft start
+
+* GATE RAIL RESERVOIR
+* VTOP's start-up edge couples about 2.5 pC through the off upper switches' oxide into their
+* gates and on into VG (a 1 MOhm rail): bare, VG rose to 3.58 V at 3.6 V in; 9 pF holds it near 0.25 V.
+xcvg VG GND cap_cmim w=78u l=78u                   ; 9.1 pF
 .ends gdr_gain

@@ -270,6 +270,7 @@ proc mim {name w ncol top x y} {
 set ybase [expr {$chantop + 4.0}]
 set x [mim xcx 22 3 X 2.0 $ybase]
 set x [mim xcs 30 2 VSREF [expr {$x + 3.0}] $ybase]
+set x [mim xcvg 26 3 VG [expr {$x + 3.0}] $ybase]
 
 # ---- RHIGH STRING: A SERPENTINE UP THE LEFT HALF AND DOWN THE RIGHT ----
 
