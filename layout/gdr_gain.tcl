@@ -252,7 +252,7 @@ set rowright $x
 
 # ---- CAPACITORS ABOVE THE CHANNEL ----
 
-proc mim {name w ncol top x y} {
+proc mim {name w ncol top x y {bottom GND}} {
     set bb [place $name cap_cmim $x $y w $w l $w nx $ncol ny $ncol doports 1]
     lassign $bb x0 y0 x1 y1
     for {set c 0} {$c < $ncol} {incr c} {
@@ -262,7 +262,7 @@ proc mim {name w ncol top x y} {
         pad m5 $xm [expr {$y0 - 2.0}] 0.5
         pad via5 $xm [expr {$y0 - 2.0}] 0.31
         down $top $xm [expr {$y0 - 2.0}]
-        down GND [expr {$cx + 1.0}] [expr {$y0 + 0.6}]
+        down $bottom [expr {$cx + 1.0}] [expr {$y0 + 0.6}]
         lappend ::drawn(m5) [list $cx [expr {$y0 + 0.3}] [expr {$cx + $w + 1.2}] $y1]
     }
     return $x1
@@ -270,7 +270,7 @@ proc mim {name w ncol top x y} {
 set ybase [expr {$chantop + 4.0}]
 set x [mim xcx 22 3 X 2.0 $ybase]
 set x [mim xcs 30 2 VSREF [expr {$x + 3.0}] $ybase]
-set x [mim xcvg 26 3 VG [expr {$x + 3.0}] $ybase]
+set x [mim xcvg 26 3 VG [expr {$x + 3.0}] $ybase VIN]
 
 # ---- RHIGH STRING: A SERPENTINE UP THE LEFT HALF AND DOWN THE RIGHT ----
 
