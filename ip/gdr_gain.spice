@@ -135,6 +135,6 @@ xcs VSREF GND cap_cmim w=60u l=60u                  ; 5.4 pF on the tap's 0.45 M
 * GATE RAIL RESERVOIR
 * VTOP's start-up edge couples about 2.5 pC through the off upper switches' oxide into their
 * gates and on into VG (a 1 MOhm rail): bare, VG rose to 3.58 V at 3.6 V in. The 9 pF goes to VIN,
-* not GND, so that VG still follows the input ramp (to GND it delayed the start-up by 4 us at ss, -40 C).
+* not GND, so that VG still follows the input ramp (to GND it would lag the ramp by about 10 us).
 xcvg VG VIN cap_cmim w=78u l=78u                   ; 9.1 pF, bottom plate on VIN
 .ends gdr_gain
