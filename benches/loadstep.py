@@ -1,6 +1,6 @@
 from __future__ import annotations
 
-from common import circuit, check_live, main_guard, run, settings, values, BenchError
+from common import circuit, check_live, live_nodeset, main_guard, run, settings, values, BenchError
 from model.trim import MID_CODE
 from trim import trim_and_check
 
@@ -44,8 +44,11 @@ def deck(cfg: dict, code: int, steps: list[tuple[str, list, dict, bool]], wave: 
     pwl = " ".join(f"{t * 1e6:.4f}u {i:g}" for t, i in [(0.0, points[0][1])] + points)
     stop = steps[-1][2]["stop"] + 0.5e-6
     control = "\n".join(measures(tag, times, dip) for tag, _, times, dip in steps)
+    # the trim's nodeset is at 27 C and 1 mA: from it the operating point failed at ff, -40 and
+    # 125 C, so each deck starts from its own supply ramp at its code, first load and temperature
+    nodeset = live_nodeset(cfg, code, f"dc {points[0][1]:g}", cfg["temp"])
     return (
-        f"{circuit(code, f'pwl({pwl})')}\n{cfg['nodeset']}\n.control\n"
+        f"{circuit(code, f'pwl({pwl})')}\n{nodeset}\n.control\n"
         f"option temp={cfg['temp']}\n"
         # where Newton misses from the nodeset, the operating point comes from a supply ramp
         "optran 1 0 0 20n 120u 10u\n"
