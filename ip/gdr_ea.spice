@@ -53,7 +53,7 @@ xmzo G BZ BR VIN sg13_hv_pmos w=32u l=1u ng=4 m=1   ; 16 x xmz
 * Takes the charge that the pass device delivers while G is still rising straight from the
 * output, through the sense line: 100 pF rises 10 mV for each microampere-microsecond.
 xmzs KS BZ VIN VIN sg13_hv_pmos w=32u l=1u ng=4 m=1   ; 16 x xmz into the sink's diode
-xmzk KD VBPC KS VIN sg13_hv_pmos w=32u l=1u ng=4 m=1   ; cascode: keeps VIN - 0.2 V off xmzs's gate to drain
+xmzk KD VBPC KS VIN sg13_hv_pmos w=32u l=1u ng=4 m=1   ; cascode at VBPC: xmzs held 3.2 V gate to drain without it at 3.6 V
 xmkd KD KD GND GND sg13_hv_nmos w=2u l=1u ng=1 m=1
 xmk INP KD GND GND sg13_hv_nmos w=100u l=1u ng=10 m=1   ; 50 x xmkd, off (KD near 0.2 V) while settled
 
