@@ -72,8 +72,18 @@ def last_point(raw: Path) -> dict[str, float]:
     return dict(zip(names, points[-1]))
 
 
-def nodeset_lines(point: dict[str, float]) -> list[str]:
-    """.nodeset lines for every net of a solved point but those that sources hold."""
+# Each trim bit's clamped input and inverter output in gdr_gain: a latch through its keeper
+TRIM_LATCH = re.compile(r"^xdut\.xgain\.([ib])([0-5])$")
+
+
+def nodeset_lines(point: dict[str, float], by_code: bool = False) -> list[str]:
+    """.nodeset lines for every net of a solved point but those that sources hold.
+
+    by_code writes each trim bit's latch nodes as expressions of the bit's parameter and the
+    solved gate rail, so that a run that moves to another code by alterparam and reset
+    starts Newton with every latch already on its new side: from the old side, the
+    operating point at a new code fell back to a transient and landed at a dead state."""
+    rail = point.get("v(xdut.vg)")
     lines = []
     for name, value in point.items():
         m = re.match(r"^v\((.*)\)$", name)
@@ -82,7 +92,15 @@ def nodeset_lines(point: dict[str, float]) -> list[str]:
         net = m.group(1)
         if "#" in net or net.startswith("n.") or HELD.match(net):
             continue
-        lines.append(f".nodeset v({net})={value:.6e}")
+        latch = TRIM_LATCH.match(net)
+        if by_code and latch:
+            if rail is None:
+                raise BenchError("no v(xdut.vg) in the solved point: the trim latches cannot be set")
+            side, bit = latch.groups()
+            level = f"b{bit}" if side == "i" else f"(1-b{bit})"
+            lines.append(f".nodeset v({net})={{{level}*{rail:.6e}}}")
+        else:
+            lines.append(f".nodeset v({net})={value:.6e}")
     return lines
 
 
@@ -103,7 +121,7 @@ def live_nodeset(cfg: dict, code: int, iload_ma: str, temp: float) -> str:
                "the supply ramp that gives the nodeset")
     path = cfg["dir"] / "live_nodeset.inc"
     path.write_text(f"* Last point of live.sp (code {code}, {iload_ma} mA, {temp} C)\n"
-                    + "\n".join(nodeset_lines(point)) + "\n")
+                    + "\n".join(nodeset_lines(point, by_code=True)) + "\n")
     return f".include {path}"
 
 
