@@ -3,7 +3,7 @@ from the benches of signoff/geodrop.toml at tt, 3.3 V, 27 C (extracted reference
 
 Each bench runs through signoff.  A deck bench's own deck (run.sp in its run folder, with the
 models, nodeset and cells) is then run again from a copy in build/plots/ with a wrdata line
-added before .endc; the command benches (trim, startup) leave their data in their run folder."""
+added before .endc; the command benches (trim, loadstep, startup) leave their data in their run folder."""
 
 from __future__ import annotations
 
@@ -119,10 +119,14 @@ def trim() -> None:
 
 def loadstep() -> None:
     command, folders = bench("loadstep", "temp=27")
-    if len(folders) != 1:
-        fail(f"{command}: {len(folders)} run folders, not one")
-    cols, log = rerun(folders[0], "loadstep", "v(vout) v(il)", save_too="v(il)")
-    got = figures(log, ["undershoot_mv", "release_peak_v"], "loadstep")
+    wave, log = folders[0] / "loadstep_mid.txt", folders[0] / "command.log"
+    if len(folders) != 1 or not wave.is_file() or not log.is_file():
+        fail(f"{command}: no single run folder with loadstep_mid.txt and command.log")
+    got = figures(log.read_text(), ["undershoot_mv", "release_peak_v", "light_undershoot_mv",
+                                    "light_release_v"], "loadstep")
+    cols = np.loadtxt(wave, ndmin=2)
+    if cols.shape[1] != 4 or len(cols) < 50 or not np.isfinite(cols).all():
+        fail(f"{wave}: {cols.shape} values, or NaN in them")
     t, vout, iload = 1e6 * cols[:, 0], cols[:, 1], cols[:, 3]  # v(il) is the sink's current in mA
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
     ax.plot(t, vout, color="tab:blue")
@@ -132,8 +136,9 @@ def loadstep() -> None:
     right = ax.twinx()
     right.plot(t, iload, color="tab:orange", lw=1)
     right.set_ylabel("load current (mA)", color="tab:orange")
-    ax.set_title(f"Load step 0.5 - 5 - 0.5 mA, 1 us edges, tt, 3.3 V, 27 C:\nundershoot "
-                 f"{got['undershoot_mv']:.1f} mV, release peak {got['release_peak_v']:.4f} V", fontsize=10)
+    ax.set_title(f"Load steps 0.5 - 5 - 0.5 and 0.1 - 5 - 0.1 mA, 1 us edges, mid code, tt, 3.3 V, 27 C:\n"
+                 f"undershoot {got['undershoot_mv']:.1f} and {got['light_undershoot_mv']:.1f} mV, "
+                 f"release peak {got['release_peak_v']:.4f} and {got['light_release_v']:.4f} V", fontsize=9)
     save(fig, "loadstep", GENERATOR, command)
 
 
