@@ -41,6 +41,7 @@ supply-ramp transient and starts every operating point from that solution.
 | `model_bench.py` | the tempco bench's run, then the blocks' own runs and the model built from them (`doc/model.md`); the model's output at the trimmed code against the transistors' at the same 25 temperatures | match_mv, code_model, vmid_v, window_mv, rhigh_window_mv, vref_drift_mv, noise_uv |
 | `model_yield.py` | outside CI (`make yield`): the model's blocks at nominal, then 40 mismatch samples of each block and 10,000 model parts drawn from them | yield_pct, stretch_yield_pct, window_mean_mv, window_sd_mv, window_p999_mv, window_max_mv, error_max_mv |
 | `startup.py` | the trim as above, then VIN from 0 V in `--ramp-us` at the run's temperature with that code and 0.1 mA | reach_us, peak_v, ref_us |
+| `stress.py` | VIN from 0 V to the run's supply in 10 us, 0.1 mA, a step to 5 mA at 120 us and back at 170 us, at mid code and at its complement (code 31), so that every trim bit is seen in both states; the MOS devices and their nets come from the netlist that signoff hands the bench (extracted where drawn), flattened by `model/stress.py`; every terminal net is saved and the voltage across each gate is taken at every time point: the larger of VGS and VGD, and VGB where the device has no channel (VGS and VGD both below 0.4 V on the device's own side). Steady state is the last 20 us before each step and before the end; the run is voided if VREF or VOUT is dead there | steady_v, transient_v, over_us (longest time a gate holds more than 3.3 V), short_count (devices under the rated length that hold more than 2.7 V) |
 
 `benches/nodeset.py` (`make nodeset`) writes the nodesets: for each process it runs the same
 supply ramp on the regulator, with the drawn blocks' extracted netlists, and keeps every net
