@@ -1,11 +1,12 @@
 Geodrop design review record
 ============================
 
-The plan was reviewed three times by reviewers who had no part in it: before any circuit
+The plan was reviewed by reviewers who had no part in it: before any circuit
 (R1 to R8), after the first cut was measured (R9 to R13) with the plan's amendment (R14 to
-R18), and once more for the resistor-free reference that replaced the first cut's
-(R19 to R30). Each finding is listed with the case that fails, its severity, the fix or the
-reason for none, and the bench, row or run that covers it. Rows are those of
+R18), for the resistor-free reference that replaced the first cut's (R19 to R30), and for
+the trim search's plan and the drawn core as measured (R31 to R45). Each finding is listed
+with the case that fails, its severity, the fix or the reason for none, and the bench, row
+or run that covers it. Rows are those of
 ``signoff/geodrop.toml`` and its locked limits; a run named "crossing" is one of the runs in
 the design notes' section on the crossings. The state of every row is that of the last
 whole run, in the README's results table and in ``signoff/pending``.
@@ -227,8 +228,9 @@ Review of the resistor-free reference
    * - R27
      - The grounded-gate pull-ups see 3.6 V across their gates.
      - note
-     - None: the plan allows the pull-ups the full input; the datasheet states it.
-     - Not covered by a run (voltages across devices are not checked).
+     - First left as the plan allowed; measured again as R39 and repaired there (the
+       pull-ups' gates on a bias).
+     - gate_stress_steady (R39).
    * - R28
      - The changed plan's overdrive figures disagreed with its sizes.
      - note
@@ -251,3 +253,130 @@ Review of the resistor-free reference
        unmodelled.
      - temp_window_mismatch (30 samples a corner); the model's yield run (make yield, 40
        samples of each block).
+
+Review of the trim search and of the drawn core
+-----------------------------------------------
+
+The plan of the trim search (R31 to R38) was reviewed before it was built; the drawn core
+was reviewed as measured on the extracted reference and gain stage (R39 to R45). The trim
+search and the whole regulator drawn are later steps of the plan: a finding that one of
+them covers is marked "open" with that step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R31
+     - Raising TM applies a code register that nothing has set (code 63 at ss gives
+       1.478 V, code 0 at ff 0.940 V), also after a reset to 0 or TM toggled mid-search.
+     - serious
+     - The code resets to 100000 and is held there while TML is low.
+     - Open: the trim search (its output row, with TM before RSTN, RSTN after DONE and
+       TM toggled mid-search in the sar bench).
+   * - R32
+     - Ideal bridges from d_cosim drive the shifters at 1.2 V where the die gives VOUT,
+       down to 1.094 V at trial 16 at ss.
+     - serious
+     - The kit's standard-cell buffer on VOUT between each bridge and gdr_shift, a
+       standard-cell input on CMP; a shifter bench at 1.08 V input.
+     - Open: the trim search (sar bench, the shifters' own bench).
+   * - R33
+     - The search's accuracy budget came to 5.6 mV against 5 mV.
+     - serious
+     - Comparator offset at most 1.0 mV, error target at most 6 mV.
+     - Open: the trim search (search_trimmed_accuracy, the comparator's offset row).
+   * - R34
+     - A settling count set from the typical tap RC leaves 2.0 mV after a 214 mV step at
+       ss, -40 C.
+     - serious
+     - At least 35 us a bit.
+     - Open: the trim search (the logic's settling parameter, the sar bench).
+   * - R35
+     - Trials 16 and 48 sit 14 and 8 mV inside the core's window at ss_cold, so a load
+       step during a trial would leave it.
+     - minor
+     - The core's load is static in test mode.
+     - Open: the trim search (the sar bench runs a static load).
+   * - R36
+     - The Miller capacitor's bottom plate, which has the larger parasitic, sat on NZ.
+     - minor
+     - Bottom plate (Metal5) on VOUT when gdr_pass is drawn.
+     - Open: the whole regulator drawn.
+   * - R37
+     - The shifters' PMOS, the selectors and TM's inverters would hold 3.6 V.
+     - minor
+     - They sit on the gate rail VG like the trim inverters, and the stress bench covers
+       test mode.
+     - Open: the trim search (gate_stress_steady with the new blocks).
+   * - R38
+     - The 100 um gate rule skipped the core, whose 600 um and 400 um pull-ups fix its
+       box's length.
+     - minor
+     - The rule applies to the core when it is packed.
+     - Open: the whole regulator drawn.
+   * - R39
+     - Gates held above the kit's 3.3 V rating: 24 devices at 3.6 V in steady state (trim
+       and RDY inverters, grounded-gate pull-ups), the on lower trim switches at 3.41 V,
+       devices at 0.45 um holding more than 2.7 V, and the RDY detector's stack node at
+       -9.4 V in the ramp.
+     - serious
+     - A gate rail VG (7/8 of VIN) for the trim and RDY inverters, clamps with
+       keepers on the trim pins and RDY, a ratioed RDY stage whose pull-down is cascoded at
+       VG, pull-up gates on a bias (gdr_ref's PG, gdr_ea's VBNC), rated lengths for the
+       switches, inverters and hold, 55 fF on the detector's stack node, and holds on the
+       error amplifier's folding nodes during start-up. The ramp's worst stays 2 to 4 mV
+       above 3.6 V on the error amplifier's boost pair (``signoff/pending``).
+     - gate_stress_steady, gate_stress_transient, gate_stress_duration and
+       gate_rated_length (the stress bench at every corner, 3.6 V, -40 and 125 C); the
+       planted fault (the error amplifier's pull-up gate back at GND,
+       ``tests/faults/pullup_gate_grounded.patch``, caught by gate_stress_steady).
+   * - R40
+     - The trim string's upper and lower halves sit in opposite halves of the rhigh array,
+       so a gradient from the pass device's heat changes the ratio with load.
+     - minor
+     - The strings interleaved in common centroid when the core is packed, and a run with
+       a gradient across the array.
+     - Open: the whole regulator drawn.
+   * - R41
+     - Devices fill 12 % of gdr_ref's box and 28 % of gdr_gain's; 0.131 mm² for the two.
+     - minor
+     - The area rules of the plan (box at most three times device area, no gate longer
+       than 100 um) when the core is packed.
+     - Open: the whole regulator drawn.
+   * - R42
+     - A step from the specified lightest load, 0.1 mA, was not run: undershoot up to
+       130.6 mV, release up to 1.3498 V and a dip of 16 to 41 mV after it.
+     - serious
+     - The loadstep bench also steps from 0.1 mA at mid and trimmed code; a release
+       sink at VSENSE takes the pass device's charge as G rises, and a 1/25 replica of the
+       pass device brakes the boost into G once the pass current has fallen.
+     - light_undershoot, light_release, light_release_dip and the same three at the
+       trimmed code (the loadstep bench at every corner and temperature).
+   * - R43
+     - Stability held only near 100 pF: 39.0 deg at 200 pF, ff_hot, 0.1 mA, and a gain
+       margin of 7.5 to 10 dB at 5 mA, ss_cold.
+     - serious
+     - The loop bench takes the load capacitance and prints the gain margin. Three
+       resizes (Rz, the pass width, both) traded one margin for the other: both rows stand
+       in ``signoff/pending`` with those attempts, and the datasheet states the range that
+       holds.
+     - phase_margin_load_cap and gain_margin (50, 100 and 200 pF, 0.1 and 5 mA, every
+       corner and temperature).
+   * - R44
+     - Line transients and supply rejection above 1 kHz are not specified: a 1 us step of
+       VIN from 2.7 to 3.6 V moves VOUT by up to +86 and -278 mV; PSRR falls below 0 dB
+       from about 4 to 34 MHz.
+     - minor for the specification, serious for an automotive supply
+     - Benches for both and a redesign target once the whole regulator is drawn.
+     - Open: the whole regulator drawn.
+   * - R45
+     - Load edges faster than 1 us: 0.1 to 5 mA in 100 ns takes VOUT to 0.64 to 0.77 V.
+     - minor
+     - The datasheet states the load's largest edge rate and charge per edge for the
+       150 mV undershoot, a limit of the capless design.
+     - Open: the whole regulator drawn (its datasheet).

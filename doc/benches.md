@@ -12,12 +12,12 @@ dead state voids the run instead of passing. Figures are printed as `name = numb
 | deck | what it does | figures |
 |---|---|---|
 | `lineload.sp` | one nested DC sweep, VIN 2.7 to 3.6 V in 0.15 V steps inside, load 0.1 to 5 mA outside; voided if any of the 105 points is missing or outside its window | shift_mv |
-| `loadstep.sp` | 0.5 to 5 mA with a 1 us edge at 30 us, released at 70 us | undershoot_mv, release_peak_v |
 | `iq.sp` | VIN ramps from 0 V in 10 us; input current less load current averaged over 180 to 200 us, 0.1 mA | iq_ua |
-| `loop.sp` | Middlebrook's injection between VOUT and VSENSE (VSENSE drives a gate only, so the injection is exact); T = −v(vout)/v(vsense) | pm_deg, ugf_mhz, lf_gain_db |
+| `loop.sp` | Middlebrook's injection between VOUT and VSENSE (VSENSE drives gates and the release sink's drain, which is off while the loop is settled, so the injection is exact to its leakage); T = −v(vout)/v(vsense); the load capacitance is the parameter cl in pF (default 100), a cap_cmim scaled by area; the gain margin is read where the phase first falls through −180 deg, and where it never does below 1 GHz the attenuation at 1 GHz is printed, a lower bound while the gain still falls | pm_deg, ugf_mhz, lf_gain_db, gm_db |
 | `gainloop.sp` | the same between the gain stage's FBO and FBI, the regulator closed around it | pm_deg, ugf_mhz |
 | `noise.sp` | .noise at VOUT, 1 mA, integrated over 10 Hz to 100 kHz | vn_uv |
 | `refdead.sp` | every node of the reference set by .nodeset to its zero-current value, then 200 us of transient | vref_v |
+| `ref_dead.sp` | the reference alone, twice: from a .nodeset at its zero-current state, and from rest (the operating point at VIN = 0, then a 10 us ramp); the lower VREF of the two after 200 us | vref_v |
 | `ref_block.sp` | the reference alone, VIN swept from 3.6 to 2.7 V, IREF into gdr_bias's input device | line_mv_per_v |
 | `gain_block.sp` | the gain stage alone at mid code, VREF 0.81 V through 100 kOhm, IBG 2 uA | vsref_v, vtop_v |
 
@@ -41,8 +41,13 @@ supply-ramp transient and starts every operating point from that solution.
 | `model_bench.py` | the tempco bench's run, then the blocks' own runs and the model built from them (`doc/model.md`); the model's output at the trimmed code against the transistors' at the same 25 temperatures | match_mv, code_model, vmid_v, window_mv, rhigh_window_mv, vref_drift_mv, noise_uv |
 | `model_yield.py` | outside CI (`make yield`): the model's blocks at nominal, then 40 mismatch samples of each block and 10,000 model parts drawn from them | yield_pct, stretch_yield_pct, window_mean_mv, window_sd_mv, window_p999_mv, window_max_mv, error_max_mv |
 | `startup.py` | the trim as above, then VIN from 0 V in `--ramp-us` at the run's temperature with that code and 0.1 mA | reach_us, peak_v, ref_us |
+| `loadstep.py` | the trim as above, then two transients at the run's temperature, each from its own supply ramp at its code, load and temperature: at mid code 0.5 to 5 to 0.5 mA and then 0.1 to 5 to 0.1 mA, at the trimmed code 0.1 to 5 to 0.1 mA, every edge 1 us and every load held 40 us; the dip is the output just before the 0.1 to 5 mA step less its lowest value from the release peak to 30 us after the release edge, and 0 where it never falls below that level | undershoot_mv, release_peak_v, light_undershoot_mv, light_release_v, light_dip_mv, trimmed_undershoot_mv, trimmed_release_v, trimmed_dip_mv |
 | `stress.py` | VIN from 0 V to the run's supply in 10 us, 0.1 mA, a step to 5 mA at 120 us and back at 170 us, at mid code and at its complement (code 31), so that every trim bit is seen in both states; the MOS devices and their nets come from the netlist that signoff hands the bench (extracted where drawn), flattened by `model/stress.py`; every terminal net is saved and the voltage across each gate is taken at every time point: the larger of VGS and VGD, and VGB where the device has no channel (VGS and VGD both below 0.4 V on the device's own side). Steady state is the last 20 us before each step and before the end; the run is voided if VREF or VOUT is dead there | steady_v, transient_v, over_us (longest time a gate holds more than 3.3 V), short_count (devices under the rated length that hold more than 2.7 V) |
 
 `benches/nodeset.py` (`make nodeset`) writes the nodesets: for each process it runs the same
 supply ramp on the regulator, with the drawn blocks' extracted netlists, and keeps every net
-of the last point.
+of the last point. A fast-MOS solution at 2.7 V and −40 C is picked by the kit's oxide factor,
+not by the supply. The command benches' own nodeset writes each trim bit's latch (its clamped
+input and its inverter's output in gdr_gain) as an expression of the bit's parameter and the
+solved gate rail, so that a run that moves to another code by alterparam and reset starts
+with every latch on its new side.

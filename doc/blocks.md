@@ -7,8 +7,8 @@ the input supply and use sg13_hv devices only.
 | cell | ports | job |
 |---|---|---|
 | `gdr_ref` | VIN GND VREF IREF | VREF = abs(Vtp) + an overdrive proportional to T; sinks IREF |
-| `gdr_bias` | VIN GND IREF IBG IBE RDY | IREF into a PMOS diode; sources IBG and IBE; RDY once IREF passes half its value |
-| `gdr_gain` | VIN GND VREF IBG RDY FBI FBO T5..T0 VSREF | amplifier with the compensated divider MP1/MP2; ratio tap with six trim bits |
+| `gdr_bias` | VIN GND IREF IBG IBE RDY VG | IREF into a PMOS diode; sources IBG and IBE; RDY once IREF passes half its value; the gate rail VG |
+| `gdr_gain` | VIN GND VREF IBG RDY VG FBI FBO T5..T0 VSREF | amplifier with the compensated divider MP1/MP2; ratio tap with six trim bits |
 | `gdr_ea` | VIN GND INP INN IBE RDY G CX | error amplifier in unity gain (INP = VSENSE, INN = VSREF), drives the pass gate |
 | `gdr_pass` | VIN G VOUT CX | pass PMOS and the Miller capacitor with its nulling resistor |
 | `geodrop` | VIN VOUT VSENSE GND T5..T0 | top level; joins FBI and FBO |
@@ -34,11 +34,13 @@ while MR's overdrive goes as T, so the error it leaves in VREF is flat in temper
 trim at 27 C removes it. PMOS cascodes hold the pair's VSD and NMOS cascodes the mirror's VDS,
 which keeps the line sensitivity below 1 mV/V.
 
-The core also holds a state with no current. A grounded-gate PMOS of 50 nA pulls the start-up
-node SU up, and a cascoded copy of the core current pulls it down once the core runs; while
-SU is high, two long NMOS devices pull the pair's gate GA and the self-cascode's gate GS low.
-Both must be pulled: with GS high, xpt and the pair's cascode are off and no current reaches
-the mirror. The cascode bias VB comes from an always-on 70 nA branch.
+The core also holds a state with no current. A weak PMOS of 125 nA pulls the start-up node
+SU up, and a cascoded copy of the core current pulls it down once the core runs; while SU is
+high, two long NMOS devices pull the pair's gate GA and the self-cascode's gate GS low. Both
+must be pulled: with GS high, xpt and the pair's cascode are off and no current reaches the
+mirror. The cascode bias VB comes from an always-on branch of about 95 nA. The gates of both
+pull-ups sit on PG, a PMOS diode on an NMOS diode that conducts from the start of the ramp
+and needs no core current, so that no pull-up holds more than about 3.15 V across its gate.
 
 ## gdr_gain
 
@@ -60,6 +62,12 @@ segment. Each switch is scaled with its segment, PMOS at the upper end and NMOS 
 where their gate drive is largest. RDY low holds VSREF at GND; released, VSREF rises on a
 5.4 pF cap_cmim against the tap's resistance.
 
+The trim inverters and the RDY inverter run from the gate rail VG. Each trim pin and RDY
+reaches its inverter through an NMOS clamp with its gate at VG, and a weak PMOS keeper lifts
+the inverter's input the last threshold to VG, so the pins, which swing to VIN, draw no
+static current and no gate holds more than VG. A 9.1 pF reservoir from VG to VIN keeps VG
+from being pumped by VTOP's rising edge through the off upper switches.
+
 ## gdr_bias
 
 IREF enters a PMOS self-cascode diode: each unit is a lower device with a four times wider
@@ -76,8 +84,15 @@ which the load release needs at ss, 125 C, and cost phase margin at ff, 125 C, 0
 error amplifier's unity-gain window is not held (see `signoff/pending`).
 
 RDY comes from a one-unit copy of IREF into 2.2 MOhm of rhigh: an NMOS at that node trips
-near 0.55 V against a weak pull-up, so RDY rises near half of IREF, and an inverter drives it
-at VIN or GND level. With no IREF the pull-up holds RDY low.
+near 0.55 V against a weak pull-up, so RDY rises near half of IREF. A ratioed stage drives RDY
+at VIN or GND level: its pull-up has its gate at IREF, so it is off until IREF starts, and its
+pull-down takes the detector's output through a clamp at VG and is cascoded at VG, so that no
+gate holds the whole input once RDY is high.
+
+The gate rail VG is 7/8 of VIN from 32 like rhigh units (0.35 uA at 3.3 V), with capacitors
+that divide in the same ratio so that VG follows a fast ramp. It needs no bias and is there
+before IREF starts. It carries only gate charge: the trim and RDY inverters with their keepers
+and clamps in gdr_gain.
 
 ## gdr_ea
 
@@ -90,9 +105,12 @@ direct Miller from VOUT to G, through Rz in gdr_pass and a 0.2 kOhm link in this
 A release boost is a second, smaller pair on the same inputs. At rest its INP side carries
 half its tail against a source of 0.6 of the tail, so its output node sits at VIN and the
 boost is off; once VSENSE runs 10 to 20 mV above VSREF, the excess flows in a diode and is
-copied sixteen times into G. The small-signal loop never sees it. RDY low holds G at VIN,
-and a 0.3u/1200u grounded-gate PMOS pulls G up with no bias at all, so an unbiased amplifier
-leaves the pass device off.
+copied sixteen times into G, through a 1/25 replica of the pass device that brakes it once
+the pass current has fallen, and 800 times into a sink from VSENSE to GND, which takes the
+charge that the pass device delivers while G is still rising. The small-signal loop never
+sees either. RDY low holds G, the folding nodes and the boost node at VIN, and a 0.3u/1200u
+PMOS with its gate at the cascode bias VBNC pulls G up; with no bias VBNC is at GND, so an
+unbiased amplifier leaves the pass device off.
 
 ## gdr_pass
 

@@ -248,7 +248,144 @@ share. Fix (attempt 2): its length from 0.65 to 1 um, found with a scratch bench
 stage alone at codes 31, 32 and 33 (VREF 0.81 V from a source): the 31->32 step then lies
 within 0.7 % of its neighbours with the tt, ss and ff models.
 
+## Device stress
+
+The kit rates an sg13_hv gate at 3.3 V (VGS and VGD, and VGB without a channel) for L of at
+least 0.6 um (NMOS) and 0.5 um (PMOS), and the input reaches 3.6 V. The stress bench
+(`benches/stress.py`) prints the largest voltage across any gate over a 3.6 V start-up and a
+0.1 to 5 mA step at every corner. Its first run, on the circuit of the earlier whole run
+(`signoff sim signoff/geodrop.toml stress --corner tt --samples 0`, commit e024be3), read
+3.60 V in steady state, 9.37 V in the ramp, 211 us above 3.3 V and 62 devices under the
+rated length above 2.7 V. The repairs, block by block:
+
+**A gate rail for the logic-level gates.** The trim inverters and the RDY inverter of the
+gain stage ran from VIN. Fix: a rail VG from gdr_bias, 7/8 of VIN from a string of 32 like
+rhigh units (2.36 to 3.15 V over the input range, 0.35 uA at 3.3 V), with caps that divide
+like the resistors (0.22 pF to GND, 1.5 pF to VIN) so that VG follows a 10 us ramp without
+lag. A ratio needs no bias, so VG is there before IREF starts. VG is not min(VIN, 3.0 V): at
+a 2.7 V input it is 2.36 V, which the clamps and keepers below allow for.
+
+**The trim pins and RDY enter through clamps.** Each pin meets an NMOS pass device with its
+gate at VG (1u/0.6u) and a weak PMOS keeper (0.5u/2u) that lifts the inverter's input the
+last threshold to VG, so no inverter draws static current. The inverters are long (PMOS
+0.5u/4u, NMOS 0.5u/2u): at 1u/0.5u the operating point on the 1 MOhm rail fell back to a
+transient at 21 of 64 codes in a scratch run of the gain stage alone.
+
+**VG was pumped to 3.58 V in the ramp.** VTOP's rising edge couples about 2.5 pC through the
+off upper switches' oxide into their gates and from there into the 1 MOhm rail; the keepers
+then held 3.606 V. Fix: a 9.1 pF reservoir from VG to VIN in gdr_gain (to GND it made VG lag
+the ramp, so that the output led VSREF by 0.556 V at 5.5 us and RDY tripped at 9.5 us); VG
+now peaks at 3.233 V.
+
+**The lower and upper trim switches were short.** The lower NMOS switches (gate at VG, up to
+2.89 V at 3.3 V in) go from 0.45 to 0.6 um with their widths scaled by 1.49, so that each
+keeps 0.0067 of its segment; xsl5 stays at 1 um and widens from 0.5 to 0.57 um (at 0.6 um
+length the 31 to 32 step ran 4 % long). The upper PMOS switches hold VG against their well
+while VTOP is still low, and go from 0.45 to 0.5 um, widened by 1/0.9. The model's segment
+counts are unchanged; trim at tt gives LSB 6.330 mV and largest step 6.41 mV, as before.
+
+**The RDY inverter of gdr_bias held the whole input.** Fix: a ratioed stage, a pull-up
+(2u/10u) with its gate at IREF, one VSG below VIN and off until IREF starts, and a pull-down
+cascoded by an NMOS at VG, so RDY stays a VIN/GND level for the error amplifier's hold
+device. Q overshoots VIN by about 80 mV as RS rises, which put 3.68 V on the pull-down's
+gate: it now takes Q through a clamp at VG (xmo_k). Behind the clamp the pull-down is only
+near threshold early in the ramp, and RDY drifted to 0.9 V at VIN 1.3 to 1.5 V: the pull-down
+is 8u/0.6u and RDY has 55 fF to GND, after which it stays at or below 0.23 V until it
+should rise.
+
+**The RDY detector's stack node ran to -9.4 V.** The stacked weak pull-up xmq_p1, xmq_p2
+leaves QP with no capacitance. Fix: 55 fF from QP to VIN.
+
+**Grounded-gate pull-ups.** gdr_ref's VB and SU pull-ups and gdr_ea's pull-up on G had their
+gates at GND. Fix: in gdr_ref a bias PG from a PMOS diode (0.3u/250u) on an NMOS diode,
+which conducts from the start of the ramp and needs no core current (0.45 V at ff, 125 C, so
+the pull-ups hold at most 3.15 V); in gdr_ea the cascode bias VBNC, about 1 V while biased,
+which falls to GND with no bias, so that an unbiased amplifier still leaves the pass device
+off. A first cut of PG as a diode pair at the cascode's own bias raised the reference's line
+sensitivity to 1.07 mV/V at tt, since the mirror's lower devices sit near the triode edge
+and VREF follows VB; the pull-up lengths were set to give the old VB at 2.7 V (VB pull-up
+0.3u/200u). A VB from a copy of the core current held the line to 0.34 mV/V but moved VREF
+by -3 mV at 125 C against 27 C, and was not kept.
+
+**Start-up time grew past 50 us at ss_cold with the PG bias.** In the extracted layout PG
+and SU ran side by side with 53 fF between them, so SU's rise lifted PG and weakened the
+start-up pull-up: 51.5 us at ss_cold, -40 C. Fix: PG's track beside GND (12.5 fF left) and
+the start-up pull-up shortened from 600 to 150 um (125 nA); startup_time at ss_cold is
+41.7 us worst after the merge (`signoff sim signoff/geodrop.toml startup --corner ss_cold
+--samples 0`, commit 759cb7e).
+
+**The error amplifier's input pair reached 3.675 V in the ramp.** IBE's rise at the bias
+start-up coupled the folding nodes FP and FN, which carry no current then, 74 mV above VIN.
+Fix: three small PMOS devices hold FP, FN and the boost node BZ at VIN while RDY is low. The
+new release sink's PMOS mirror held 3.19 V gate to drain at 3.6 V, so it has a cascode at
+VBPC.
+
+After the repairs the stress bench reads at most 3.152 V in steady state (the clamps, VG
+against a grounded pin), 9.8 to 18.9 us above 3.3 V in the ramp, and no short device, at
+tt, ss_cold and ff_hot, -40 and 125 C (`signoff sim signoff/geodrop.toml stress trim
+--corner ss_cold,ff_hot --samples 0`, and the same at tt, commit 759cb7e). The ramp's worst
+is 3.601 to 3.604 V, on the boost pair of the error amplifier: its gates sit on VOUT and
+VSREF, held at GND while VIN rises, and dip 2 to 4 mV below GND, while their drains are at
+VIN. That row stands in `signoff/pending`.
+
+## Load steps and load capacitance
+
+**A step from the lightest load left the core's window.** The load-step rows started at
+0.5 mA. From 0.1 mA, at mid code, the review measured 130.6 mV of undershoot and a release
+peak of 1.3498 V at ss_cold, 125 C, and a dip of 16 to 41 mV after each release as the boost
+over-drove G. The loadstep bench now also steps 0.1 to 5 mA and back, at mid code and at the
+production trim's code.
+
+**A brake alone raised the release peak.** A replica of the pass device (1/25) in series
+with the boost into G stops the boost once the pass current has fallen, which removes the
+dip, but the peak rose from 1.3463 to 1.3606 V at ss_cold, 125 C: the peak is the charge that
+the pass device delivers while G is still rising. Fix: a release sink at VSENSE, 800 times
+the boost's excess, which takes that charge straight from the output, with the brake on top
+(about 2 mV more), and the boost pair's tail doubled to IBE. The sink is off while the loop
+is settled (its diode near 0.2 V). Figures at ss_cold, worst of -40, 27 and 125 C
+(`signoff sim signoff/geodrop.toml loadstep --corner ss_cold --samples 0`, commit fcc72b8 of
+the loop's branch): light undershoot 122.6 mV, light release 1.3115 V at mid code and
+1.2391 V at the trimmed code, dips of 0.01 mV, release_overshoot 1.3026 V.
+
+**The loadstep bench found no operating point at ff_hot, -40 and 125 C** from the trim's
+27 C nodeset. Fix: each of its decks starts from its own supply ramp at its own code, load
+and temperature.
+
+**Stability over 50 to 200 pF.** The loop bench takes the load capacitance (an area-scaled
+cap_cmim) and prints a gain margin where the phase first falls through -180 deg. At 0.1 mA
+the pass device runs in weak inversion (about 1.8 mS), so with 200 pF its output pole falls
+to the crossover and only the nulling zero helps; a stronger zero costs gain margin at
+5 mA, where the loop gain stays near gm(pair)·Rz above the zero up to the folding and gate
+poles. Worst figures: phase margin 40.2 deg (ff_hot, 0.1 mA, 200 pF, 125 C; every other case
+at least 45.3 deg), gain margin 7.79 dB (ss_cold, 5 mA, 50 pF, -40 C). Attempts, each a
+scratch run of the loop bench at the three corners:
+1. Rz from 4.6 to 3.4 kOhm: gain margin at least 11.2 dB, but 38.3 deg at 200 pF and the
+   light-load crossover down to 1.21 MHz.
+2. The pass device from 1000 to 600 um wide: 9.0 dB and 39.4 deg, crossover 1.22 to
+   2.51 MHz.
+3. Both together: 12.6 dB, 37.4 deg, 1.20 MHz. (The weak pull-up's gate at VBNC with the
+   rebuilt boost, kept, moved the 200 pF case from 39.0 to 40.2 deg.)
+Both rows stand in `signoff/pending`. The two figures pull on the same product gm·Rz, so the
+next step is a different compensation (a zero that follows the load, or a capacitance
+multiplier), not a resize.
+
 ## Benches
+
+**Operating points at a new trim code fell into a dead state.** With the clamps and keepers,
+each trim bit is a latch. The trim bench solves every code in one run, moving from mid code
+by alterparam and reset, and from the mid-code nodeset Newton started every latch on its old
+side; the operating point fell back to a transient and landed at VREF 0.48 V (trim at tt,
+code 0). An ideal VG source converged, a divider of a tenth the resistance did not. Fix: the
+command benches' own nodeset writes each latch's two nodes as expressions of the bit's
+parameter and the solved VG (`benches/common.py`), which ngspice evaluates again after the
+reset; trim at tt then ran every code (LSB 6.3296 mV, largest step 6.41 mV).
+
+**The reference's dead-state bench stopped catching its start-up fault.** The `.nodeset`
+run reaches its operating point through ngspice's fallbacks, and with the new pull-ups it
+landed live with the start-up devices grounded too. From rest (the operating point at
+VIN = 0, then a 10 us ramp) the faulty reference stays dead and the real one starts at all
+nine points. Fix: ref_dead.sp runs both, and its figure is the lower VREF of the two, so the
+row is stricter than before.
 
 **The committed nodesets grew past 500 kB.** nodeset.inc and nodeset_gainloop.inc held
 every net of nine solutions (587 and 527 kB), and 432 of each solution's 1,317 nets were the
@@ -420,6 +557,27 @@ signoff/pending. The quiescent current,
 a row at tt only, reaches 51.4 uA at ff_hot_2v7. The slow-MOS, fast-passive crossing is
 where the largest trim step (6.77 mV) and the release peak (1.3153 V, 4.7 mV from the limit)
 have least margin.
+
+**Fast MOS at 2.7 V and -40 C now runs.** The decks pick their nodeset by supply, and at
+2.7 V that was the slow corner's solution, from which neither Newton nor the fallback
+transient found the fast corner's point. `benches/nodeset.py` now adds a supply-ramp
+solution at fast MOS, fast passives, 2.7 V and -40 C, and the nodeset picks it by the kit's
+oxide factor (sg13g2_hv_nmos_toxo, 0.96 at ff and 1.04 at ss). With it, at commit 4f37afc
+(the circuit of the last whole run), `signoff sim benches/crossings/geodrop.toml gainloop
+--corner ff_hot_2v7 --samples 0 --at temp=-40` read 60.3 deg and the same for lineload
+0.70 mV.
+
+**The device-stress repairs' crossings.** The changed blocks' own short benches were run
+once more at ss_bcs, ff_wcs and ff_hot_2v7, with `--samples 0`:
+
+| bench | ss_bcs | ff_wcs | ff_hot_2v7 |
+|---|---|---|---|
+| ref_block (line, mV/V, worst) | 0.737 | 0.759 | 0.759 |
+| ref_dead (VREF, V) | 0.802 to 0.895 | 0.698 to 0.789 | 0.698 to 0.789 |
+| gain_block (VSREF, V) | 1.1023 | 1.3571 | 1.3573 |
+
+The reference's runs are at the wt-ref branch's commit d7c3377 and the gain stage's before
+its last capacitor (which moves no DC point); every row is met there.
 
 ## Model
 
