@@ -4,10 +4,11 @@ import re
 
 import numpy as np
 
-from common import ROOT, VOUT_WINDOW, VREF_WINDOW, main_guard, run, settings, BenchError
+from common import (ROOT, VOUT_WINDOW, VREF_WINDOW, alter_code, main_guard, run, settings, trim_params,
+                    values, BenchError)
 from model import measure
 from model.geodrop import Divider, ErrorAmp, Geodrop, Reference, Tap, match_mv, noise_rms_uv, output_noise
-from model.trim import MID_CODE, code_bits
+from model.trim import MID_CODE
 from tempco import SWEEPS, sweep
 
 DELTAS = (-0.01, 0.0, 0.01)  # VREF steps of the gain stage runs, V
@@ -105,9 +106,7 @@ def reference(cfg: dict, nodeset: list[str], noise: bool = True) -> tuple[Refere
 # GAIN STAGE AND TAP
 def gain_stage(cfg: dict, nodeset: list[str], noise: bool = True, taps: bool = True
                ) -> tuple[Divider, Tap | None, tuple | None]:
-    mid = code_bits(MID_CODE)
-    pins = "\n".join(f"vt{5 - k} t{5 - k}s 0 dc {cfg['vdd'] if bit == '1' else 0}\nrt{5 - k} t{5 - k}s t{5 - k} 1k"
-                     for k, bit in enumerate(mid))
+    pins = "\n".join(f"vt{k} t{k}s 0 dc {{b{k}*vdd}}\nrt{k} t{k}s t{k} 1k" for k in range(5, -1, -1))
     lines = []
     for i, delta in enumerate(DELTAS):
         lines += [f"alterparam delta={delta}", "reset",
@@ -119,19 +118,21 @@ def gain_stage(cfg: dict, nodeset: list[str], noise: bool = True, taps: bool = T
         lines.append(noise_lines("gain", "vsref", "vdelta", "onoise_spectrum inoise_spectrum"))
         lines.append("alter evref gain = 1\nalter vdelta dc = 0")
 
-    # the tap at every code: T1 and T0 swept in each run, T5 to T2 set for it
-    vdd = cfg["vdd"]
+    # the tap at every code, one operating point a code: each trim bit is a latch, which the
+    # nodeset sets by the bit's parameter after each reset (a DC sweep of the pins flipped
+    # the latches inside Newton and took about a minute for four codes)
     lines.append("option temp=27")
-    for high in range(16 if taps else 0):
-        bits = code_bits(4 * high)
-        lines += [f"alter vt{5 - k} dc = {vdd if bit == '1' else 0}" for k, bit in enumerate(bits[:4])]
-        lines += [f"dc vt0 0 {vdd} {vdd} vt1 0 {vdd} {vdd}", f"wrdata tap{high}.txt v(vsref) v(xdut.xgain.vtop)"]
-    body = (block("gain", nodeset) + ".param delta=0\n"
+    for code in range(64) if taps else []:
+        lines += [alter_code(code), "op", f'echo "tap c{code}.vsref $&v(vsref)"',
+                  f'echo "tap c{code}.vtop $&v(xdut.xgain.vtop)"']
+    # the nodeset writes the trim latches by the parameters b5..b0 (common.nodeset_lines):
+    # they stand at mid code, where the pins start
+    body = (block("gain", nodeset) + ".param delta=0\n" + trim_params(MID_CODE) + "\n"
             + "xdut vin 0 t5 t4 t3 t2 t1 t0 vrefi vsref gdr_model_gain\n"
             + "evref vg 0 xdut.vref 0 1\nvdelta vd vg dc {delta} ac 0\nrdelta vd vrefi 1k\n"
             + "xcs vsref 0 cap_cmim w=25.82u l=25.82u   ; 1 pF, the error amplifier's input\n" + pins
             + "\n.control\n" + "\n".join(lines) + "\n.endc\n")
-    run("model_gain", body, cfg)
+    log = run("model_gain", body, cfg)
     sweeps = [read_sweeps(cfg, f"gain{i}", 6) for i in range(len(DELTAS))]
     temps = sweeps[0][0]
     for _, y in sweeps:
@@ -139,11 +140,12 @@ def gain_stage(cfg: dict, nodeset: list[str], noise: bool = True, taps: bool = T
     v0, vtop0, vsref0 = sweeps[1][1].T
     divider = Divider(temps, v0, np.array(DELTAS), np.array([y[:, 1] for _, y in sweeps]), vsref0 / vtop0)
     ratios = []
-    for high in range(16 if taps else 0):
-        _, y = measure.read_wrdata(cfg["dir"] / f"tap{high}.txt", 4)
-        if len(y) != 4:
-            raise BenchError(f"model: tap{high}.txt has {len(y)} codes, not 4")
-        ratios.extend(y[:, 0] / y[:, 1])
+    got = values(log, "tap")
+    for code in range(64) if taps else []:
+        try:
+            ratios.append(got[f"c{code}.vsref"] / got[f"c{code}.vtop"])
+        except KeyError as missing:
+            raise BenchError(f"model: no tap value {missing} at code {code}") from None
     return divider, Tap(np.array(ratios)) if taps else None, read_noise(cfg, "gain", 4) if noise else None
 
 
