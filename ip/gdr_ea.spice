@@ -37,13 +37,8 @@ xm8 NBN DP GND GND sg13_hv_nmos w=12u l=4u ng=1 m=1
 * 10 to 20 mV above VSREF, the excess over that source flows in the diode xmz and is copied
 * 16 times into G and 800 times into a sink at VSENSE. The small-signal loop never sees either.
 xmzt BT NB GND GND sg13_hv_nmos w=40u l=2u ng=4 m=1   ; 8 x xmb0 = IBE, tail of the boost pair
-* The pair's drains sit one VSG below VIN (the diode xmzd, and the cascode xmzq at its node):
-* with VOUT and VSREF held at GND through the input ramp, a drain at VIN put the whole input
-* and the held nodes' few millivolts below GND across the pair's gates.
-xmza ZA INP BT GND sg13_hv_nmos w=40u l=1u ng=4 m=1   ; weak inversion for a sharp threshold
-xmzq BZ ZD ZA GND sg13_hv_nmos w=40u l=1u ng=4 m=1   ; cascode: ZA stays a threshold below ZD
-xmzb ZD INN BT GND sg13_hv_nmos w=40u l=1u ng=4 m=1
-xmzd ZD ZD VIN VIN sg13_hv_pmos w=8u l=1u ng=1 m=1   ; about 0.8 V at half the boost tail
+xmza BZ INP BT GND sg13_hv_nmos w=40u l=1u ng=4 m=1   ; weak inversion for a sharp threshold
+xmzb VIN INN BT GND sg13_hv_nmos w=40u l=1u ng=4 m=1
 xmzc BZ IBE VIN VIN sg13_hv_pmos w=48u l=1u ng=4 m=1   ; 0.6 of the boost tail: sets the threshold
 xmz BZ BZ VIN VIN sg13_hv_pmos w=2u l=1u ng=1 m=1
 
