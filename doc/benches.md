@@ -51,3 +51,49 @@ not by the supply. The command benches' own nodeset writes each trim bit's latch
 input and its inverter's output in gdr_gain) as an expression of the bit's parameter and the
 solved gate rail, so that a run that moves to another code by alterparam and reset starts
 with every latch on its new side.
+
+## Run time
+
+The clean-clone CI run at commit 72c5b83 took 39 minutes on 8 cores (`HOME= bash .ci/run`).
+The tables are printed by `doc/bench_times.py` from that run's build/signoff folder: the
+configurations' checks with their wall time from each report.json, then each bench's runs,
+their sum (one core a run, so core-minutes) and the longest. The model bench failed early
+in that run (a trim parameter its decks did not set); mended, its three runs took 13.4
+core-minutes and 4.6 minutes on 3 cores (`signoff sim signoff/geodrop.toml model --corner
+tt,ss_cold,ff_hot --samples 0 -j 3` at commit f34f35e), and the model fault reruns them. The
+tempco bench, with its 90 mismatch samples, is the largest share; the trim bench runs only
+its three nominal corners since the mismatch row moved to tempco.
+
+| configuration | check | wall minutes |
+|---|---|---|
+| gdr_gain | drc | 0.1 |
+| gdr_gain | lvs | 0.0 |
+| gdr_gain | pex | 0.0 |
+| gdr_gain | spec | 0.1 |
+| gdr_gain | faults | 0.1 |
+| gdr_ref | drc | 0.1 |
+| gdr_ref | lvs | 0.0 |
+| gdr_ref | pex | 0.0 |
+| gdr_ref | spec | 0.1 |
+| gdr_ref | faults | 0.1 |
+| geodrop | spec | 34.5 |
+| geodrop | faults | 4.9 |
+
+| configuration | bench | runs | core-minutes | longest run, minutes |
+|---|---|---|---|---|
+| gdr_gain | gain_block | 3 | 0.1 | 0.0 |
+| gdr_ref | ref_block | 9 | 0.1 | 0.0 |
+| gdr_ref | ref_dead | 9 | 0.2 | 0.0 |
+| geodrop | gainloop | 9 | 1.3 | 0.2 |
+| geodrop | iq | 1 | 0.3 | 0.3 |
+| geodrop | lineload | 9 | 3.8 | 0.5 |
+| geodrop | loadstep | 9 | 45.7 | 5.5 |
+| geodrop | loop | 72 | 8.4 | 0.2 |
+| geodrop | model | 3 | 3.6 | 1.2 |
+| geodrop | noise | 3 | 0.2 | 0.1 |
+| geodrop | refdead | 2 | 5.3 | 2.7 |
+| geodrop | startslow | 9 | 28.5 | 3.3 |
+| geodrop | startup | 9 | 22.1 | 2.7 |
+| geodrop | stress | 6 | 16.4 | 2.9 |
+| geodrop | tempco | 93 | 118.3 | 1.9 |
+| geodrop | trim | 3 | 15.8 | 5.3 |

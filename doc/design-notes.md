@@ -326,7 +326,15 @@ tt, ss_cold and ff_hot, -40 and 125 C (`signoff sim signoff/geodrop.toml stress 
 --corner ss_cold,ff_hot --samples 0`, and the same at tt, commit 759cb7e). The ramp's worst
 is 3.601 to 3.604 V, on the boost pair of the error amplifier: its gates sit on VOUT and
 VSREF, held at GND while VIN rises, and dip 2 to 4 mV below GND, while their drains are at
-VIN. That row stands in `signoff/pending`.
+VIN. Attempt 1: the pair's drains one VSG below VIN (a PMOS diode on the INN side, an NMOS
+cascode at that diode's node on the INP side) took the ramp's worst from 3.6028 to
+3.6015 V at every corner, with the load-step rows unchanged (`signoff sim
+signoff/geodrop.toml stress loadstep --corner tt,ss_cold,ff_hot --samples 0`, commit
+546104c), but in the whole run of that commit the 10 ms start-up stalled at ff_hot, -40 and
+27 C ('timestep too small' at 2.2 and 3.8 ms, trouble with node vin), and it was taken back
+out. What is left after it is structural: the pass device's gate and the folding nodes are
+held at VIN while VOUT and VSREF are held at GND, and these dip 0 to 1.5 mV below GND, so a
+gate holds the input plus the dip for about 5 us. That row stands in `signoff/pending`.
 
 ## Load steps and load capacitance
 
