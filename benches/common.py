@@ -22,6 +22,9 @@ from model.trim import code_bits  # noqa: E402
 VREF_WINDOW = (0.55, 1.10)
 VOUT_WINDOW = (0.85, 1.55)
 
+# The trim search's target: 1.200 V plus half the typical LSB (trim_lsb 6.33 mV at tt)
+VTRIM = 1.2032
+
 # Nodes of a live operating point, to start the Newton iteration there.  The windows above,
 # not these, decide whether a run counts; the startup bench shows that the circuit gets
 # there from a supply ramp.  NODESET is a five-net seed; the benches start from every net
@@ -165,19 +168,25 @@ def alter_code(code: int) -> str:
     return "\n".join(f"alterparam b{5 - i}={bit}" for i, bit in enumerate(bits)) + "\nreset"
 
 
-def circuit(code: int, iload_ma: str, vin: str = "dc {vdd}") -> str:
+def circuit(code: int, iload_ma: str, vin: str = "dc {vdd}", test_mode: bool = False) -> str:
     """The regulator with its load and source: iload_ma is the sink's control source in mA
-    (benches/sink.inc), vin the input source's value or waveform."""
+    (benches/sink.inc), vin the input source's value or waveform.  In test mode TM follows VIN
+    and VTRIM is at its target, with the search's logic held at its reset code."""
     pins = "\n".join(
         f"et{k} t{k}s 0 vin 0 {{b{k}}}\nrt{k} t{k}s t{k} 1k" for k in range(5, -1, -1)
     )
+    tests = f".include {ROOT}/benches/testoff.inc"
+    if test_mode:
+        tests = (f".include {ROOT}/benches/sar_idle.inc\netm tms 0 vin 0 1\nrtm tms tm 1k\n"
+                 f"vvtrim vtrim 0 dc {VTRIM}\nrclk clk 0 1k\nrrstn rstn 0 1k\nrstart start 0 1k")
     return f""".include {ROOT}/ip/geodrop.spice
 .include {ROOT}/benches/sink.inc
+{tests}
 {trim_params(code)}
 vsrc vsrc 0 {vin}
 rsrc vsrc vin 1
 cvin vin 0 1n
-xdut vin vout vout 0 t5 t4 t3 t2 t1 t0 geodrop
+xdut vin vout vout 0 t5 t4 t3 t2 t1 t0 tm vtrim clk rstn start d5 d4 d3 d2 d1 d0 done geodrop
 xcl vout 0 cap_cmim w=258.2u l=258.2u
 xload vout 0 il gdr_sink
 vil il 0 {iload_ma}

@@ -1,10 +1,11 @@
 Geodrop iq: input current less load current, 0.1 mA load, from a transient that ramps VIN from 0
 .include ip/geodrop.spice
 .include benches/sink.inc
+.include benches/testoff.inc
 vsrc vsrc 0 pwl(0 0 10u {vdd})
 rsrc vsrc vin 1
 cvin vin 0 1n
-xdut vin vout vout 0 t5 t4 t3 t2 t1 t0 geodrop
+xdut vin vout vout 0 t5 t4 t3 t2 t1 t0 tm vtrim clk rstn start d5 d4 d3 d2 d1 d0 done geodrop
 xcl vout 0 cap_cmim w=258.2u l=258.2u
 xload vout 0 il gdr_sink
 vil il 0 dc 0.1
