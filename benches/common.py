@@ -11,7 +11,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model import measure  # noqa: E402
-from model.trim import code_bits  # noqa: E402
+from model.trim import SEARCH_TARGET_V as VTRIM, code_bits  # noqa: E402
 
 # Windows of a live operating point.  A DC figure is printed only inside them.  The VOUT
 # window holds every trim code of an untrimmed part that trim_reach allows (1.08 to 1.32 V
@@ -22,8 +22,6 @@ from model.trim import code_bits  # noqa: E402
 VREF_WINDOW = (0.55, 1.10)
 VOUT_WINDOW = (0.85, 1.55)
 
-# The trim search's target: 1.200 V plus half the typical LSB (trim_lsb 6.33 mV at tt)
-VTRIM = 1.2032
 
 # Nodes of a live operating point, to start the Newton iteration there.  The windows above,
 # not these, decide whether a run counts; the startup bench shows that the circuit gets

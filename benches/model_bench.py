@@ -14,6 +14,7 @@ from tempco import SWEEPS, sweep
 DELTAS = (-0.01, 0.0, 0.01)  # VREF steps of the gain stage runs, V
 VSREFS = (1.15, 1.20, 1.25)  # error amplifier inputs, V
 NOISE = "dec 20 10 100k"
+CMP_OFFSET_V = 1.0e-3  # the comparator's offset bound over mismatch (row cmp_offset)
 
 # BLOCK CIRCUITS
 # Each block runs with its real bias (the reference and gdr_bias) and its real next stage, or
@@ -206,6 +207,12 @@ def main() -> None:
     print(f"window_mv = {geodrop.window(own.code, temps):.4f}")
     print(f"rhigh_window_mv = {geodrop.rhigh_window(temps):.4f}")
     print(f"vref_drift_mv = {measure.window_mv(ref(temps)):.4f}")
+
+    # THE ON-DIE SEARCH, WITH THE COMPARATOR'S OFFSET AT ITS BOUND EITHER WAY
+    print(f"search_code = {geodrop.search()}")
+    print(f"search_error_mv = {geodrop.search_error_mv():.4f}")
+    worst = max(geodrop.search_error_mv(sign * CMP_OFFSET_V) for sign in (-1, 0, 1))
+    print(f"search_worst_mv = {worst:.4f}")
 
     # THE TWO SIDES OF THE CANCELLATION, AT VSREF, FROM -40 TO 125 C
     r = tap(code)

@@ -8,7 +8,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from .measure import finite_array, finite_float, window_mv
-from .trim import CODE_MAX, MID_CODE, TARGET_V, TrimResult, trim
+from .trim import CODE_MAX, MID_CODE, TARGET_V, TrimResult, search, trim
 
 T_TRIM = 27.0
 
@@ -190,6 +190,14 @@ class Geodrop:
 
     def trim(self) -> TrimResult:
         return trim(self.vmid())
+
+    def search(self, offset: float = 0.0) -> int:
+        """The on-die search's code at 27 C, with the comparator's input offset."""
+        return search(lambda code: float(self.vout(code, T_TRIM)[0]), offset=offset)
+
+    def search_error_mv(self, offset: float = 0.0) -> float:
+        """|VOUT - 1.200 V| at 27 C at the code the search ends on, in mV."""
+        return abs(float(self.vout(self.search(offset), T_TRIM)[0]) - TARGET_V) * 1e3
 
     def window(self, code: int, temp) -> float:
         return window_mv(self.vout(code, temp))

@@ -29,6 +29,12 @@ Clamping: when the best code is 0 or 63 and the target lies beyond that end's
 output by more than half of the end step, the result is clamped; the returned
 TrimResult says so (clamped=True and a message), it does not raise.
 
+On-die search (test mode): the tester applies VTRIM = SEARCH_TARGET_V, and a
+successive-approximation search keeps each trial bit, MSB first, while the
+output is below VTRIM.  It ends on the highest code below VTRIM, so its error
+is at most one step less LSB/2, plus the step's spread and the comparator's
+offset (search()).
+
 Command line (from the repository root):
     python3 -m model.trim VMID
 prints "code = N", "predicted_v = X" and "clamped = 0/1"; a bad VMID exits
@@ -53,6 +59,8 @@ CODE_MAX = 2**N_BITS - 1  # 63
 MID_CODE = 32  # 100000
 TARGET_V = 1.200
 TIE_REL = 1e-9  # errors closer than this fraction of a step count as a tie
+# The on-die search's target: 1.200 V plus half the typical LSB (trim_lsb 6.33 mV at tt)
+SEARCH_TARGET_V = 1.2032
 
 
 @dataclass(frozen=True)
@@ -207,6 +215,19 @@ def trim(vmid, target_v: float = TARGET_V, seg=DESIGN) -> TrimResult:
     return TrimResult(code=code, predicted_v=pred, clamped=clamped, message=message, vmid_v=v, target_v=t)
 
 
+def search(vout_of_code, vtrim: float = SEARCH_TARGET_V, offset: float = 0.0) -> int:
+    """The on-die successive-approximation search: MSB first, each trial bit kept when the
+    output at the trial code is below VTRIM plus the comparator's input offset.  On a
+    monotonic output it ends on the highest code below VTRIM + offset (0 if there is none)."""
+    target = finite_float(vtrim, "vtrim") + finite_float(offset, "offset")
+    code = 0
+    for k in range(N_BITS - 1, -1, -1):
+        trial = code | (1 << k)
+        if finite_float(vout_of_code(trial), f"output at code {trial}") < target:
+            code = trial
+    return code
+
+
 def main(argv=None) -> int:
     args = sys.argv[1:] if argv is None else list(argv)
     if len(args) != 1:
@@ -227,3 +248,4 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+

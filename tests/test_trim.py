@@ -243,3 +243,55 @@ def test_cli_bad_input(args):
     assert p.returncode != 0
     assert p.stderr.strip()
     assert "code =" not in p.stdout
+
+
+# ---- the on-die search ------------------------------------------------------------------
+
+
+def line(v0, step):
+    return lambda code: v0 + step * code
+
+
+@pytest.mark.parametrize("target", list(range(64)))
+def test_search_ends_on_highest_code_below_vtrim(target):
+    # VTRIM half a step above code `target`'s output
+    out = line(1.0, 0.0063)
+    assert T.search(out, vtrim=out(target) + 0.00315) == target
+
+
+def test_search_beyond_both_ends():
+    out = line(1.0, 0.0063)
+    assert T.search(out, vtrim=0.9) == 0
+    assert T.search(out, vtrim=2.0) == 63
+
+
+def test_search_trials_msb_first():
+    seen = []
+
+    def out(code):
+        seen.append(code)
+        return 1.0 + 0.0063 * code
+
+    T.search(out, vtrim=1.0 + 0.0063 * 21.5)  # 21 = 010101
+    assert seen == [0b100000, 0b010000, 0b011000, 0b010100, 0b010110, 0b010101]
+
+
+def test_search_offset_moves_the_threshold():
+    # an offset of +1 mV lets a trial 0.5 mV above VTRIM through
+    out = line(1.0, 0.0063)
+    vtrim = out(30) - 0.0005
+    assert T.search(out, vtrim=vtrim) == 29
+    assert T.search(out, vtrim=vtrim, offset=0.001) == 30
+
+
+def test_search_error_within_a_step_of_target():
+    # the typical design: VTRIM = 1.2 V + LSB/2 leaves at most LSB/2 either side
+    out = line(1.2 - 32 * 0.00633, 0.00633)
+    code = T.search(out)
+    assert abs(out(code) - 1.2) <= 0.00633 / 2 + 1e-9
+
+
+@pytest.mark.parametrize("bad", [float("nan"), None, "x"])
+def test_search_bad_output_raises(bad):
+    with pytest.raises(ValueError):
+        T.search(lambda code: bad)
