@@ -28,7 +28,8 @@ STOP = 810.0
 PULSE = 2.0
 SEARCH_US = 300.0       # a search of six bits at 40 clocks a bit, with margin
 
-SAVED = ["v(vout)", "v(done)", "v(xdut.cmp)", "v(xdut.tml)"] + [f"v(d{k})" for k in range(5, -1, -1)]
+SAVED = (["v(vout)", "v(done)", "v(xdut.cmp)", "v(xdut.tml)", "v(tm)", "v(rstn)", "v(start)"]
+         + [f"v(d{k})" for k in range(5, -1, -1)])
 
 
 def compile_logic(cfg: dict) -> None:
@@ -148,6 +149,15 @@ def trials(t: np.ndarray, column: dict[str, np.ndarray], start: float, done: flo
     return found
 
 
+def write_wave(cfg: dict, t: np.ndarray, column: dict[str, np.ndarray]) -> None:
+    """The tester's pins, DONE, the code and VOUT on a 0.5 us grid, for the datasheet's plot."""
+    grid = np.arange(0.0, STOP, 0.5)
+    codes = [code_at(t, column, g) for g in grid]
+    rows = [grid] + [np.interp(grid, t, column[f"v({n})"]) for n in ("vout", "tm", "rstn", "start", "done")]
+    np.savetxt(cfg["dir"] / "sar_wave.txt", np.column_stack(rows + [codes]), fmt="%.6g",
+               header="time_us vout tm rstn start done code")
+
+
 def main() -> None:
     cfg = settings()
     compile_logic(cfg)
@@ -174,6 +184,7 @@ def main() -> None:
     done_3 = done_rise(t, column, START_3)
     again = code_at(t, column, done_3 + 5.0)
 
+    write_wave(cfg, t, column)
     test_mode = (t >= TM_RISE) & (t <= TM_FALL + 0.1)
     print(f"held_code = {held}")
     print(f"code = {code}")
