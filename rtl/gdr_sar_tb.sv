@@ -55,7 +55,7 @@ module gdr_sar_tb;
     checks++;
     if (!ok) begin
       failures++;
-      $display("FAIL at %0t ns: %s", $time, what);
+      $display("FAIL at %0d us: %s", $time / 1000, what);
     end
   endtask
 
