@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := trim tempco startup startslow lineload loadstep iq loop gainloop noise refdead stress
 
-.PHONY: test pytest signoff typical nodeset extract crossings ztc vtop datasheet-plots window yield area plots layout layout-plot clean
+.PHONY: test pytest signoff typical nodeset extract crossings ztc vtop datasheet-plots window yield area plots layout layout-plot sar-logic sar-flow clean
 
 test: pytest signoff
 
@@ -95,6 +95,13 @@ crossings: layout
 	    signoff sim benches/crossings/geodrop.toml $$b --corner $$c --samples 0 -j 2 | tee -a build/crossings/geodrop.log; \
 	  done; \
 	done
+
+# The search's logic: its RTL bench, and its OpenROAD flow (results in build/sar_flow)
+sar-logic:
+	$(PYTHON) benches/sar_logic.py
+
+sar-flow:
+	$(PYTHON) benches/sar_flow.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,27 @@
+# One library loaded, the routed design with its extracted parasitics; prints one slack
+# or, in mode cells, the final instances with their masters and areas.
+read_liberty $::env(STA_LIB)
+read_db $::env(STA_ODB)
+
+if {$::env(STA_MODE) eq "cells"} {
+  set block [ord::get_db_block]
+  set dbu [$block getDbUnitsPerMicron]
+  foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    set area [expr {double([$master getWidth]) * [$master getHeight] / $dbu / $dbu}]
+    puts "instance [$master getName] [$master getType] $area"
+  }
+  exit
+}
+
+read_sdc $::env(STA_SDC)
+set_propagated_clock [all_clocks]
+read_spef $::env(STA_SPEF)
+
+if {$::env(STA_MODE) eq "setup"} {
+  report_checks -path_delay max -digits 3
+  puts "slack [sta::worst_slack -max]"
+} else {
+  report_checks -path_delay min -digits 3
+  puts "slack [sta::worst_slack -min]"
+}
