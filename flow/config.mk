@@ -27,8 +27,7 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # ROUTING
-# The platform's tracks miss the cells' grid. On its own tracks the router still held one
-# violation after 27 iterations; on these it is clean after four.
+# The platform's tracks miss the cells' grid: Metal1 to Metal5 on the cells' pitches.
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
