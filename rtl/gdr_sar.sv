@@ -27,8 +27,8 @@ module gdr_sar #(
   logic [COUNT_BITS-1:0] count;
 
   // RESET
-  // TM low clears everything at once; release is synchronised so that no flop leaves reset
-  // on a clock edge of its own.
+  // RSTN or TM low clears every flop at once. The release passes two flops, so that the
+  // search leaves reset just after a clock edge and never on one.
   assign clear_n = rst_n & tml;
 
   always_ff @(posedge clk or negedge clear_n)
