@@ -1,8 +1,7 @@
-# One library loaded, the routed design with its extracted parasitics; prints one slack
-# or, in mode cells, the final instances with their masters and areas.
 read_liberty $::env(STA_LIB)
 read_db $::env(STA_ODB)
 
+# CELLS
 if {$::env(STA_MODE) eq "cells"} {
   set block [ord::get_db_block]
   set dbu [$block getDbUnitsPerMicron]
@@ -14,6 +13,8 @@ if {$::env(STA_MODE) eq "cells"} {
   exit
 }
 
+# TIMING
+# One library a session: with both corners loaded, the clock's latency mixes them.
 read_sdc $::env(STA_SDC)
 set_propagated_clock [all_clocks]
 read_spef $::env(STA_SPEF)
