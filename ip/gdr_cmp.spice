@@ -20,20 +20,31 @@ xmbe ns EN GND GND sg13_hv_nmos w=2u l=0.6u        ; enable switch
 * TAIL
 * The cascode's gate at VOUT keeps t1 above VOUT + Vth when the tail is off, so the tail's gate
 * at VIN never faces a common source that has drifted to GND.
-xmpt t1 pb VIN VIN sg13_hv_pmos w=8u l=4u          ; tail, 2:1 with the reference
+xmpt t1 pb VIN VIN sg13_hv_pmos w=16u l=4u         ; 4 x the reference: 3.2 uA at 3.3 V, 1.6 uA at ss, -40 C
 xmpc cs VOUT t1 t1 sg13_hv_pmos w=20u l=1u         ; cascode, own well, wide for headroom at 2.7 V
 
 * INPUT PAIR
-xm1 d1 INP cs cs sg13_hv_pmos w=150u l=4u ng=10    ; 600 um^2: the kit draws 4.5 mV um a device, 0.26 mV a pair
-xm2 d2 INN cs cs sg13_hv_pmos w=150u l=4u ng=10    ; matched to xm1, own well at cs
+xm1 d1 INP cs cs sg13_hv_pmos w=200u l=5u ng=20    ; 1000 um^2: 0.2 mV of the kit's Vth spread a pair
+xm2 d2 INN cs cs sg13_hv_pmos w=200u l=5u ng=20    ; matched to xm1, own well at cs
 
-* LOAD AND MIRRORS
-xm3 d1 d1 GND GND sg13_hv_nmos w=6u l=30u          ; long: low gm against the pair's
-xm4 d2 d2 GND GND sg13_hv_nmos w=6u l=30u
-xm5 pm d1 GND GND sg13_hv_nmos w=6u l=30u          ; copies xm1's current to the VOUT mirror
-xm6 OUT d2 GND GND sg13_hv_nmos w=6u l=30u         ; sinks xm2's current from OUT
-xm7 pm pm VOUT VOUT sg13_hv_pmos w=20u l=12u ng=2  ; wide: VSG leaves xm5 its headroom at 1.2 V
-xm8 OUT pm VOUT VOUT sg13_hv_pmos w=20u l=12u ng=2  ; sources xm1's current into OUT
+* LOADS AND MIRRORS
+* A mirror's share of the offset goes as sqrt(I)/L whatever its width, so the NMOS are long;
+* the width keeps their Vov low enough for xm6 to stay saturated at OUT's trip at ff, 125 C.
+xm3 d1 d1 GND GND sg13_hv_nmos w=14u l=40u         ; diode load
+xm4 d2 d2 GND GND sg13_hv_nmos w=14u l=40u
+xm5 n5 d1 GND GND sg13_hv_nmos w=14u l=40u         ; copies xm1's current to the VIN mirror
+xm6 OUT d2 GND GND sg13_hv_nmos w=14u l=40u        ; sinks xm2's current from OUT
+xm5c pm VOUT n5 GND sg13_hv_nmos w=4u l=1u         ; holds xm5's drain near xm6's at the trip: no offset from their VDS
+xm7 pm pm VIN VIN sg13_hv_pmos w=4u l=32u          ; strong inversion: low gm, little of the offset
+xm8 OUT pm VIN VIN sg13_hv_pmos w=4u l=32u         ; sources xm1's current into OUT
+
+* OUT CLAMPS
+* OUT is kept between about 0.2 V and VOUT: below, xm6 leaves saturation and the recovery
+* crawls; above, OUT would follow xm8 to VIN. Both clamps are off near the trip.
+xmlc VOUT d2 OUT GND sg13_hv_nmos w=1u l=1u        ; low clamp, a threshold under xm6's gate
+xmc OUT vc GND OUT sg13_hv_pmos w=2u l=0.5u        ; high clamp, takes xm8's current at VOUT
+xmcd vc vc VOUT VOUT sg13_hv_pmos w=2u l=0.5u      ; sets vc one VSG below VOUT
+xm9 vc d1 GND GND sg13_hv_nmos w=3.5u l=40u        ; a quarter of xm5's current
 
 * OUTPUT
 xmh OUT EN VOUT VOUT sg13_hv_pmos w=0.5u l=0.5u     ; holds OUT high, CMP low, while EN is low
