@@ -1,6 +1,7 @@
 Geodrop cmp: the search's comparator alone, offset, delay and currents
 vsup vsup 0 dc {vdd}
 rsup vsup vin 1
+cvin vin 0 1n
 vo vo 0 dc 1.2
 vmo vo voutc dc 0
 xdut vin 0 voutc inp inn en cmp gdr_cmp
@@ -21,6 +22,9 @@ meas tran isup_off avg i(vsup) from=40u to=50u
 meas tran iout_off avg i(vmo) from=40u to=50u
 meas tran isup_on avg i(vsup) from=90u to=100u
 meas tran iout_on avg i(vmo) from=90u to=100u
+meas tran cmp_up_start find v(cmp) at=100u
+meas tran cmp_up_end find v(cmp) at=1100u
+meas tran cmp_down_end find v(cmp) at=2100u
 meas tran t_up when v(cmp)=0.6 rise=1 from=100u to=1100u
 meas tran t_down when v(cmp)=0.6 fall=1 from=1100u to=2100u
 meas tran inp_up find v(inp) at=t_up
@@ -31,10 +35,17 @@ let trip_up = inp_up - inn_up
 let trip_down = inp_down - inn_down
 let ioff_na = (abs(isup_off) + abs(iout_off))*1e9
 let ion_ua = (abs(isup_on) + abs(iout_on))*1e6
-let offset_mv = abs(trip_up + trip_down)/2*1e3
 echo "ioff_na = $&ioff_na"
 echo "ion_ua = $&ion_ua"
-echo "offset_mv = $&offset_mv"
+
+* A comparator with its inputs the wrong way round falls in the rising ramp, and may chatter
+* across 0.6 V on the way; the levels at the ramps' ends keep such a crossing from counting.
+if cmp_up_start < 0.2 & cmp_up_end > 1.0 & cmp_down_end < 0.2
+  let offset_mv = abs(trip_up + trip_down)/2*1e3
+  echo "offset_mv = $&offset_mv"
+else
+  echo "CMP does not follow INP - INN through the ramps: offset_mv not printed"
+end
 
 * STEPS: 50 MV TO 1 MV PAST EACH TRIP
 let up_from = 1.2016 + trip_up - 0.05
