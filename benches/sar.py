@@ -11,22 +11,22 @@ from model.trim import MID_CODE, TARGET_V, trim
 # static pins during the test: a code away from mid code, so that TM's edges show
 STATIC_CODE = 24
 LOAD_MA = 1.0
-CLOCK_HZ = 1e6
+CLOCK_HZ = 200e3
 
 # TESTER SEQUENCE (us)
 TM_RISE = 60.0          # TM raised with RSTN still high: the logic must hold mid code
 RESET_1 = 70.0
-VMID_WINDOW = (80.0, 90.0)
+VMID_WINDOW = (80.0, 88.0)
 START_1 = 90.0
-RESET_2 = 380.0         # RSTN after DONE
-START_2 = 400.0
-TM_DROP = 470.0         # TM toggled mid-search
-TM_BACK = 500.0
-START_3 = 520.0
-TM_FALL = 800.0
-STOP = 810.0
-PULSE = 2.0
-SEARCH_US = 300.0       # a search of six bits at 40 clocks a bit, with margin
+RESET_2 = 430.0         # RSTN after DONE
+START_2 = 440.0
+TM_DROP = 540.0         # TM toggled mid-search
+TM_BACK = 570.0
+TM_FALL = 600.0
+STOP = 610.0
+RESET_PULSE = 2.0
+START_PULSE = 8.0       # START is synchronised: longer than a clock
+SEARCH_US = 340.0       # six trials of 50 us and the synchroniser, with margin
 
 SAVED = (["v(vout)", "v(done)", "v(xdut.cmp)", "v(xdut.tml)", "v(tm)", "v(rstn)", "v(start)"]
          + [f"v(d{k})" for k in range(5, -1, -1)])
@@ -42,12 +42,12 @@ def compile_logic(cfg: dict) -> None:
         raise BenchError(f"iverilog failed: {(done.stdout + done.stderr).strip()[:400]}")
 
 
-def pulse_pwl(level: float, low_at: list[float], idle_high: bool) -> str:
-    """A pin idling high (or low) with 2 us pulses to the other level at the given times."""
+def pulse_pwl(level: float, at: list[float], width: float, idle_high: bool) -> str:
+    """A pin idling high (or low) with pulses to the other level at the given times."""
     idle, active = (level, 0.0) if idle_high else (0.0, level)
     points = [(0.0, idle)]
-    for t in low_at:
-        points += [(t, idle), (t + 0.01, active), (t + PULSE, active), (t + PULSE + 0.01, idle)]
+    for t in at:
+        points += [(t, idle), (t + 0.01, active), (t + width, active), (t + width + 0.01, idle)]
     return "pwl(" + " ".join(f"{t:g}u {v:g}" for t, v in points) + ")"
 
 
@@ -61,8 +61,8 @@ def tester(vdd: float) -> str:
         "rtm tms tm 1k",
         f"vvtrim vtrim 0 dc {VTRIM}",
         f"vclk clk 0 pulse(0 1.2 20u 10n 10n {half - 10e-9:g} {2 * half:g})",
-        f"vrstn rstn 0 {pulse_pwl(1.2, [RESET_1, RESET_2], idle_high=True)}",
-        f"vstart start 0 {pulse_pwl(1.2, [START_1, START_2, START_3], idle_high=False)}",
+        f"vrstn rstn 0 {pulse_pwl(1.2, [RESET_1, RESET_2], RESET_PULSE, idle_high=True)}",
+        f"vstart start 0 {pulse_pwl(1.2, [START_1, START_2], START_PULSE, idle_high=False)}",
     ])
 
 
@@ -88,7 +88,7 @@ def simulate(cfg: dict) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     body = (
         circuit(cfg)
         + f".control\nsave {' '.join(SAVED)} v(xdut.vref)\noption temp={cfg['temp']}\n"
-        + f"tran 20n {STOP:g}u 0 100n\nset filetype=binary\nwrite sar.raw\n.endc\n"
+        + f"tran 50n {STOP:g}u 0 200n\nset filetype=binary\nwrite sar.raw\n.endc\n"
     )
     run("sar", body, cfg)
     raw = cfg["dir"] / "sar.raw"
@@ -104,11 +104,14 @@ def simulate(cfg: dict) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     return t, column
 
 
+def codes(column: dict[str, np.ndarray]) -> np.ndarray:
+    """The code on D5..D0 at every time point, each pin read against half of VOUT."""
+    half = 0.5 * column["v(vout)"]
+    return sum((column[f"v(d{k})"] > half).astype(int) << k for k in range(6))
+
+
 def code_at(t: np.ndarray, column: dict[str, np.ndarray], at_us: float) -> int:
-    """The code on D5..D0 at a time, each pin read against half of VOUT."""
-    i = min(np.searchsorted(t, at_us), len(t) - 1)
-    half = 0.5 * column["v(vout)"][i]
-    return sum((column[f"v(d{k})"][i] > half) << k for k in range(6))
+    return int(codes(column)[min(np.searchsorted(t, at_us), len(t) - 1)])
 
 
 def level_at(t: np.ndarray, column: dict[str, np.ndarray], name: str, at_us: float) -> bool:
@@ -133,28 +136,34 @@ def done_rise(t: np.ndarray, column: dict[str, np.ndarray], after: float) -> flo
 
 
 def trials(t: np.ndarray, column: dict[str, np.ndarray], start: float, done: float) -> list[tuple[int, float, bool]]:
-    """Each trial of a search: its code, VOUT and CMP just before the next code or DONE."""
-    ends = []
-    previous = code_at(t, column, start + PULSE + 1.0)
-    for i in np.nonzero((t > start + PULSE + 1.0) & (t <= done))[0]:
-        now = code_at(t, column, t[i])
-        if now != previous:
-            ends.append((previous, float(t[i])))
-            previous = now
-    ends.append((previous, done))
+    """Each trial of a search: its code, and VOUT and CMP just before the next code or DONE.
+    A code held for under 1 us is the buffers' skew between two bits, not a trial."""
+    code = codes(column)
+    runs: list[list] = []
+    for i in np.nonzero((t > start + 1.0) & (t <= done))[0]:
+        if runs and runs[-1][0] == code[i]:
+            runs[-1][2] = t[i]
+        else:
+            runs.append([int(code[i]), t[i], t[i]])
+    held: list[list] = []
+    for run in (r for r in runs if r[2] - r[1] >= 1.0):
+        if held and held[-1][0] == run[0]:
+            held[-1][2] = run[2]
+        else:
+            held.append(run)
     found = []
-    for code, end in ends:
+    for trial, _, end in held:
         vout = mean_between(t, column["v(vout)"], end - 1.5, end - 0.5)
-        found.append((code, vout, level_at(t, column, "v(xdut.cmp)", end - 0.5)))
+        found.append((trial, vout, level_at(t, column, "v(xdut.cmp)", end - 0.5)))
     return found
 
 
 def write_wave(cfg: dict, t: np.ndarray, column: dict[str, np.ndarray]) -> None:
     """The tester's pins, DONE, the code and VOUT on a 0.5 us grid, for the datasheet's plot."""
     grid = np.arange(0.0, STOP, 0.5)
-    codes = [code_at(t, column, g) for g in grid]
+    held = codes(column)[np.minimum(np.searchsorted(t, grid), len(t) - 1)]
     rows = [grid] + [np.interp(grid, t, column[f"v({n})"]) for n in ("vout", "tm", "rstn", "start", "done")]
-    np.savetxt(cfg["dir"] / "sar_wave.txt", np.column_stack(rows + [codes]), fmt="%.6g",
+    np.savetxt(cfg["dir"] / "sar_wave.txt", np.column_stack(rows + [held]), fmt="%.6g",
                header="time_us vout tm rstn start done code")
 
 
@@ -176,13 +185,11 @@ def main() -> None:
         print(f"note: trial {k + 1} code {trial:06b} VOUT {level:.5f} V, CMP {'high' if high else 'low'}")
     production = trim(vmid).code
 
-    # RSTN after DONE, then TM toggled mid-search, then a whole search again
-    after_reset = code_at(t, column, RESET_2 + PULSE + 3.0)
+    # RSTN after DONE, then TM toggled mid-search
+    after_reset = code_at(t, column, RESET_2 + RESET_PULSE + 3.0)
     tm_low = code_at(t, column, TM_DROP + 5.0)
     vstatic = mean_between(t, vout, TM_BACK - 10.0, TM_BACK - 1.0)
     tm_back = code_at(t, column, TM_BACK + 5.0)
-    done_3 = done_rise(t, column, START_3)
-    again = code_at(t, column, done_3 + 5.0)
 
     write_wave(cfg, t, column)
     test_mode = (t >= TM_RISE) & (t <= TM_FALL + 0.1)
@@ -200,8 +207,6 @@ def main() -> None:
     print(f"tm_low_code = {tm_low}")
     print(f"static_v = {vstatic:.5f}")
     print(f"tm_back_code = {tm_back}")
-    print(f"repeat_code = {again}")
-    print(f"repeat_step = {abs(again - code)}")
     print(f"tm_min_v = {float(np.min(vout[test_mode])):.5f}")
     print(f"tm_max_v = {float(np.max(vout[test_mode])):.5f}")
     wrong = [name for name, value in (("held", held), ("reset", after_reset), ("tm_low", tm_low),

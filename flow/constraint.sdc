@@ -1,7 +1,7 @@
 current_design gdr_sar
 
 # CLOCK
-# Ten times the tester's 1 MHz.
+# Fifty times the tester's 200 kHz.
 set clk_period 100
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.5 [get_clocks clk]

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module gdr_sar #(
-    parameter int SETTLE = 40  // clocks a trial is held; the comparator sees SETTLE - 2 of them
+    parameter int SETTLE = 10  // clocks a trial is held, 50 us at the tester's 200 kHz; the comparator sees SETTLE - 2 of them
 ) (
     input  logic       clk,
     input  logic       rst_n,

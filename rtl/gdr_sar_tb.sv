@@ -3,8 +3,8 @@
 
 module gdr_sar_tb;
 
-  localparam int SETTLE = 40;
-  localparam realtime PERIOD = 1000.0;  // the tester's 1 MHz
+  localparam int SETTLE = 10;
+  localparam realtime PERIOD = 5000.0;  // the tester's 200 kHz
   localparam realtime LAG = 37_500.0;  // the comparator answers wrongly this long after a code change
   localparam int SEARCH_CLOCKS = 6 * SETTLE + 8;
 
@@ -107,7 +107,7 @@ module gdr_sar_tb;
     rst_n = 1'b1;
     repeat (5) @(posedge clk);
     pulse_start();
-    repeat (60) @(posedge clk);
+    repeat (SEARCH_CLOCKS) @(posedge clk);
     check(code == 6'b100000 && !done, "start with TM low moved the code");
     tml = 1'b1;
     repeat (5) @(posedge clk);
@@ -141,7 +141,7 @@ module gdr_sar_tb;
     // RESET IN MID-SEARCH
     vtrim = 20.5;
     pulse_start();
-    repeat (100) @(posedge clk);
+    repeat (5 * SETTLE / 2) @(posedge clk);
     #(PERIOD / 4) rst_n = 1'b0;
     #1 check(code == 6'b100000 && !done, "reset mid-search: code not back at once");
     #(2.5 * PERIOD) rst_n = 1'b1;
@@ -157,13 +157,13 @@ module gdr_sar_tb;
     // START IN MID-SEARCH
     vtrim = 50.5;
     pulse_start();
-    repeat (130) @(posedge clk);
+    repeat (13 * SETTLE / 4) @(posedge clk);
     search(7.5, "restart mid-search");
 
     // TM FALLING MID-SEARCH AND RISING AGAIN
     vtrim = 44.5;
     pulse_start();
-    repeat (90) @(posedge clk);
+    repeat (9 * SETTLE / 4) @(posedge clk);
     #(PERIOD / 4) tml = 1'b0;
     #1 check(code == 6'b100000 && !done, "TM falling mid-search: code not back at once");
     repeat (20) @(posedge clk);
