@@ -2,11 +2,11 @@
 
 * MODE PIN
 xcm im VG TM GND sg13_hv_nmos w=1u l=0.6u
-xkm im tmb VG VG sg13_hv_pmos w=0.5u l=2u
-xmbp tmb im VG VG sg13_hv_pmos w=0.5u l=4u
-xmbn tmb im GND GND sg13_hv_nmos w=0.5u l=2u
-xmtp tmg tmb VG VG sg13_hv_pmos w=0.5u l=4u
-xmtn tmg tmb GND GND sg13_hv_nmos w=0.5u l=2u
+xkm im tmb VG VG sg13_hv_pmos w=0.5u l=8u
+xmbp tmb im VG VG sg13_hv_pmos w=0.5u l=1u
+xmbn tmb im GND GND sg13_hv_nmos w=0.5u l=1u
+xmtp tmg tmb VG VG sg13_hv_pmos w=0.5u l=1u
+xmtn tmg tmb GND GND sg13_hv_nmos w=0.5u l=1u
 
 * MODE DOWN TO VOUT
 xmlp TML tmb VOUT VOUT sg13_hv_pmos w=2u l=0.5u
@@ -14,17 +14,19 @@ xmln TML tmb GND GND sg13_hv_nmos w=0.5u l=0.6u
 
 * BIT 5
 xct5 it5 VG T5 GND sg13_hv_nmos w=1u l=0.6u
-xkt5 it5 tb5 VG VG sg13_hv_pmos w=0.5u l=2u
-xtp5 tb5 it5 VG VG sg13_hv_pmos w=0.5u l=4u
-xtn5 tb5 it5 GND GND sg13_hv_nmos w=0.5u l=2u
-xua5 cn5 C5 GND GND sg13_hv_nmos w=4u l=0.6u
-xub5 cp5 VOUT C5 GND sg13_hv_nmos w=4u l=0.6u
-xpa5 cn5 cp5 VG VG sg13_hv_pmos w=0.5u l=10u
-xpb5 cp5 cn5 VG VG sg13_hv_pmos w=0.5u l=10u
-xst5 S5 tb5 nt5 GND sg13_hv_nmos w=2u l=0.6u
-xsm5 nt5 tmb GND GND sg13_hv_nmos w=2u l=0.6u
-xsc5 S5 cn5 nc5 GND sg13_hv_nmos w=2u l=0.6u
-xsn5 nc5 tmg GND GND sg13_hv_nmos w=2u l=0.6u
+xkt5 it5 tb5 VG VG sg13_hv_pmos w=0.5u l=8u
+xtp5 tb5 it5 VG VG sg13_hv_pmos w=0.5u l=1u
+xtn5 tb5 it5 GND GND sg13_hv_nmos w=0.5u l=1u
+xua5 cn5 C5 GND GND sg13_hv_nmos w=2u l=0.6u
+xub5 cp5 VOUT C5 GND sg13_hv_nmos w=2u l=0.6u
+xqa5 qa5 GND VG VG sg13_hv_pmos w=0.5u l=8u
+xqb5 qb5 GND VG VG sg13_hv_pmos w=0.5u l=8u
+xpa5 cn5 cp5 qa5 VG sg13_hv_pmos w=0.5u l=0.5u
+xpb5 cp5 cn5 qb5 VG sg13_hv_pmos w=0.5u l=0.5u
+xst5 S5 tb5 nt5 GND sg13_hv_nmos w=1u l=0.6u
+xsm5 nt5 tmb GND GND sg13_hv_nmos w=1u l=0.6u
+xsc5 S5 cn5 nc5 GND sg13_hv_nmos w=1u l=0.6u
+xsn5 nc5 tmg GND GND sg13_hv_nmos w=1u l=0.6u
 xpt5 pu5 tb5 VG VG sg13_hv_pmos w=0.5u l=2u
 xpm5 pu5 tmb VG VG sg13_hv_pmos w=0.5u l=2u
 xpc5 S5 cn5 pu5 VG sg13_hv_pmos w=0.5u l=2u
@@ -32,17 +34,19 @@ xpn5 S5 tmg pu5 VG sg13_hv_pmos w=0.5u l=2u
 
 * BIT 4
 xct4 it4 VG T4 GND sg13_hv_nmos w=1u l=0.6u
-xkt4 it4 tb4 VG VG sg13_hv_pmos w=0.5u l=2u
-xtp4 tb4 it4 VG VG sg13_hv_pmos w=0.5u l=4u
-xtn4 tb4 it4 GND GND sg13_hv_nmos w=0.5u l=2u
-xua4 cn4 C4 GND GND sg13_hv_nmos w=4u l=0.6u
-xub4 cp4 VOUT C4 GND sg13_hv_nmos w=4u l=0.6u
-xpa4 cn4 cp4 VG VG sg13_hv_pmos w=0.5u l=10u
-xpb4 cp4 cn4 VG VG sg13_hv_pmos w=0.5u l=10u
-xst4 S4 tb4 nt4 GND sg13_hv_nmos w=2u l=0.6u
-xsm4 nt4 tmb GND GND sg13_hv_nmos w=2u l=0.6u
-xsc4 S4 cn4 nc4 GND sg13_hv_nmos w=2u l=0.6u
-xsn4 nc4 tmg GND GND sg13_hv_nmos w=2u l=0.6u
+xkt4 it4 tb4 VG VG sg13_hv_pmos w=0.5u l=8u
+xtp4 tb4 it4 VG VG sg13_hv_pmos w=0.5u l=1u
+xtn4 tb4 it4 GND GND sg13_hv_nmos w=0.5u l=1u
+xua4 cn4 C4 GND GND sg13_hv_nmos w=2u l=0.6u
+xub4 cp4 VOUT C4 GND sg13_hv_nmos w=2u l=0.6u
+xqa4 qa4 GND VG VG sg13_hv_pmos w=0.5u l=8u
+xqb4 qb4 GND VG VG sg13_hv_pmos w=0.5u l=8u
+xpa4 cn4 cp4 qa4 VG sg13_hv_pmos w=0.5u l=0.5u
+xpb4 cp4 cn4 qb4 VG sg13_hv_pmos w=0.5u l=0.5u
+xst4 S4 tb4 nt4 GND sg13_hv_nmos w=1u l=0.6u
+xsm4 nt4 tmb GND GND sg13_hv_nmos w=1u l=0.6u
+xsc4 S4 cn4 nc4 GND sg13_hv_nmos w=1u l=0.6u
+xsn4 nc4 tmg GND GND sg13_hv_nmos w=1u l=0.6u
 xpt4 pu4 tb4 VG VG sg13_hv_pmos w=0.5u l=2u
 xpm4 pu4 tmb VG VG sg13_hv_pmos w=0.5u l=2u
 xpc4 S4 cn4 pu4 VG sg13_hv_pmos w=0.5u l=2u
@@ -50,17 +54,19 @@ xpn4 S4 tmg pu4 VG sg13_hv_pmos w=0.5u l=2u
 
 * BIT 3
 xct3 it3 VG T3 GND sg13_hv_nmos w=1u l=0.6u
-xkt3 it3 tb3 VG VG sg13_hv_pmos w=0.5u l=2u
-xtp3 tb3 it3 VG VG sg13_hv_pmos w=0.5u l=4u
-xtn3 tb3 it3 GND GND sg13_hv_nmos w=0.5u l=2u
-xua3 cn3 C3 GND GND sg13_hv_nmos w=4u l=0.6u
-xub3 cp3 VOUT C3 GND sg13_hv_nmos w=4u l=0.6u
-xpa3 cn3 cp3 VG VG sg13_hv_pmos w=0.5u l=10u
-xpb3 cp3 cn3 VG VG sg13_hv_pmos w=0.5u l=10u
-xst3 S3 tb3 nt3 GND sg13_hv_nmos w=2u l=0.6u
-xsm3 nt3 tmb GND GND sg13_hv_nmos w=2u l=0.6u
-xsc3 S3 cn3 nc3 GND sg13_hv_nmos w=2u l=0.6u
-xsn3 nc3 tmg GND GND sg13_hv_nmos w=2u l=0.6u
+xkt3 it3 tb3 VG VG sg13_hv_pmos w=0.5u l=8u
+xtp3 tb3 it3 VG VG sg13_hv_pmos w=0.5u l=1u
+xtn3 tb3 it3 GND GND sg13_hv_nmos w=0.5u l=1u
+xua3 cn3 C3 GND GND sg13_hv_nmos w=2u l=0.6u
+xub3 cp3 VOUT C3 GND sg13_hv_nmos w=2u l=0.6u
+xqa3 qa3 GND VG VG sg13_hv_pmos w=0.5u l=8u
+xqb3 qb3 GND VG VG sg13_hv_pmos w=0.5u l=8u
+xpa3 cn3 cp3 qa3 VG sg13_hv_pmos w=0.5u l=0.5u
+xpb3 cp3 cn3 qb3 VG sg13_hv_pmos w=0.5u l=0.5u
+xst3 S3 tb3 nt3 GND sg13_hv_nmos w=1u l=0.6u
+xsm3 nt3 tmb GND GND sg13_hv_nmos w=1u l=0.6u
+xsc3 S3 cn3 nc3 GND sg13_hv_nmos w=1u l=0.6u
+xsn3 nc3 tmg GND GND sg13_hv_nmos w=1u l=0.6u
 xpt3 pu3 tb3 VG VG sg13_hv_pmos w=0.5u l=2u
 xpm3 pu3 tmb VG VG sg13_hv_pmos w=0.5u l=2u
 xpc3 S3 cn3 pu3 VG sg13_hv_pmos w=0.5u l=2u
@@ -68,17 +74,19 @@ xpn3 S3 tmg pu3 VG sg13_hv_pmos w=0.5u l=2u
 
 * BIT 2
 xct2 it2 VG T2 GND sg13_hv_nmos w=1u l=0.6u
-xkt2 it2 tb2 VG VG sg13_hv_pmos w=0.5u l=2u
-xtp2 tb2 it2 VG VG sg13_hv_pmos w=0.5u l=4u
-xtn2 tb2 it2 GND GND sg13_hv_nmos w=0.5u l=2u
-xua2 cn2 C2 GND GND sg13_hv_nmos w=4u l=0.6u
-xub2 cp2 VOUT C2 GND sg13_hv_nmos w=4u l=0.6u
-xpa2 cn2 cp2 VG VG sg13_hv_pmos w=0.5u l=10u
-xpb2 cp2 cn2 VG VG sg13_hv_pmos w=0.5u l=10u
-xst2 S2 tb2 nt2 GND sg13_hv_nmos w=2u l=0.6u
-xsm2 nt2 tmb GND GND sg13_hv_nmos w=2u l=0.6u
-xsc2 S2 cn2 nc2 GND sg13_hv_nmos w=2u l=0.6u
-xsn2 nc2 tmg GND GND sg13_hv_nmos w=2u l=0.6u
+xkt2 it2 tb2 VG VG sg13_hv_pmos w=0.5u l=8u
+xtp2 tb2 it2 VG VG sg13_hv_pmos w=0.5u l=1u
+xtn2 tb2 it2 GND GND sg13_hv_nmos w=0.5u l=1u
+xua2 cn2 C2 GND GND sg13_hv_nmos w=2u l=0.6u
+xub2 cp2 VOUT C2 GND sg13_hv_nmos w=2u l=0.6u
+xqa2 qa2 GND VG VG sg13_hv_pmos w=0.5u l=8u
+xqb2 qb2 GND VG VG sg13_hv_pmos w=0.5u l=8u
+xpa2 cn2 cp2 qa2 VG sg13_hv_pmos w=0.5u l=0.5u
+xpb2 cp2 cn2 qb2 VG sg13_hv_pmos w=0.5u l=0.5u
+xst2 S2 tb2 nt2 GND sg13_hv_nmos w=1u l=0.6u
+xsm2 nt2 tmb GND GND sg13_hv_nmos w=1u l=0.6u
+xsc2 S2 cn2 nc2 GND sg13_hv_nmos w=1u l=0.6u
+xsn2 nc2 tmg GND GND sg13_hv_nmos w=1u l=0.6u
 xpt2 pu2 tb2 VG VG sg13_hv_pmos w=0.5u l=2u
 xpm2 pu2 tmb VG VG sg13_hv_pmos w=0.5u l=2u
 xpc2 S2 cn2 pu2 VG sg13_hv_pmos w=0.5u l=2u
@@ -86,17 +94,19 @@ xpn2 S2 tmg pu2 VG sg13_hv_pmos w=0.5u l=2u
 
 * BIT 1
 xct1 it1 VG T1 GND sg13_hv_nmos w=1u l=0.6u
-xkt1 it1 tb1 VG VG sg13_hv_pmos w=0.5u l=2u
-xtp1 tb1 it1 VG VG sg13_hv_pmos w=0.5u l=4u
-xtn1 tb1 it1 GND GND sg13_hv_nmos w=0.5u l=2u
-xua1 cn1 C1 GND GND sg13_hv_nmos w=4u l=0.6u
-xub1 cp1 VOUT C1 GND sg13_hv_nmos w=4u l=0.6u
-xpa1 cn1 cp1 VG VG sg13_hv_pmos w=0.5u l=10u
-xpb1 cp1 cn1 VG VG sg13_hv_pmos w=0.5u l=10u
-xst1 S1 tb1 nt1 GND sg13_hv_nmos w=2u l=0.6u
-xsm1 nt1 tmb GND GND sg13_hv_nmos w=2u l=0.6u
-xsc1 S1 cn1 nc1 GND sg13_hv_nmos w=2u l=0.6u
-xsn1 nc1 tmg GND GND sg13_hv_nmos w=2u l=0.6u
+xkt1 it1 tb1 VG VG sg13_hv_pmos w=0.5u l=8u
+xtp1 tb1 it1 VG VG sg13_hv_pmos w=0.5u l=1u
+xtn1 tb1 it1 GND GND sg13_hv_nmos w=0.5u l=1u
+xua1 cn1 C1 GND GND sg13_hv_nmos w=2u l=0.6u
+xub1 cp1 VOUT C1 GND sg13_hv_nmos w=2u l=0.6u
+xqa1 qa1 GND VG VG sg13_hv_pmos w=0.5u l=8u
+xqb1 qb1 GND VG VG sg13_hv_pmos w=0.5u l=8u
+xpa1 cn1 cp1 qa1 VG sg13_hv_pmos w=0.5u l=0.5u
+xpb1 cp1 cn1 qb1 VG sg13_hv_pmos w=0.5u l=0.5u
+xst1 S1 tb1 nt1 GND sg13_hv_nmos w=1u l=0.6u
+xsm1 nt1 tmb GND GND sg13_hv_nmos w=1u l=0.6u
+xsc1 S1 cn1 nc1 GND sg13_hv_nmos w=1u l=0.6u
+xsn1 nc1 tmg GND GND sg13_hv_nmos w=1u l=0.6u
 xpt1 pu1 tb1 VG VG sg13_hv_pmos w=0.5u l=2u
 xpm1 pu1 tmb VG VG sg13_hv_pmos w=0.5u l=2u
 xpc1 S1 cn1 pu1 VG sg13_hv_pmos w=0.5u l=2u
@@ -104,17 +114,19 @@ xpn1 S1 tmg pu1 VG sg13_hv_pmos w=0.5u l=2u
 
 * BIT 0
 xct0 it0 VG T0 GND sg13_hv_nmos w=1u l=0.6u
-xkt0 it0 tb0 VG VG sg13_hv_pmos w=0.5u l=2u
-xtp0 tb0 it0 VG VG sg13_hv_pmos w=0.5u l=4u
-xtn0 tb0 it0 GND GND sg13_hv_nmos w=0.5u l=2u
-xua0 cn0 C0 GND GND sg13_hv_nmos w=4u l=0.6u
-xub0 cp0 VOUT C0 GND sg13_hv_nmos w=4u l=0.6u
-xpa0 cn0 cp0 VG VG sg13_hv_pmos w=0.5u l=10u
-xpb0 cp0 cn0 VG VG sg13_hv_pmos w=0.5u l=10u
-xst0 S0 tb0 nt0 GND sg13_hv_nmos w=2u l=0.6u
-xsm0 nt0 tmb GND GND sg13_hv_nmos w=2u l=0.6u
-xsc0 S0 cn0 nc0 GND sg13_hv_nmos w=2u l=0.6u
-xsn0 nc0 tmg GND GND sg13_hv_nmos w=2u l=0.6u
+xkt0 it0 tb0 VG VG sg13_hv_pmos w=0.5u l=8u
+xtp0 tb0 it0 VG VG sg13_hv_pmos w=0.5u l=1u
+xtn0 tb0 it0 GND GND sg13_hv_nmos w=0.5u l=1u
+xua0 cn0 C0 GND GND sg13_hv_nmos w=2u l=0.6u
+xub0 cp0 VOUT C0 GND sg13_hv_nmos w=2u l=0.6u
+xqa0 qa0 GND VG VG sg13_hv_pmos w=0.5u l=8u
+xqb0 qb0 GND VG VG sg13_hv_pmos w=0.5u l=8u
+xpa0 cn0 cp0 qa0 VG sg13_hv_pmos w=0.5u l=0.5u
+xpb0 cp0 cn0 qb0 VG sg13_hv_pmos w=0.5u l=0.5u
+xst0 S0 tb0 nt0 GND sg13_hv_nmos w=1u l=0.6u
+xsm0 nt0 tmb GND GND sg13_hv_nmos w=1u l=0.6u
+xsc0 S0 cn0 nc0 GND sg13_hv_nmos w=1u l=0.6u
+xsn0 nc0 tmg GND GND sg13_hv_nmos w=1u l=0.6u
 xpt0 pu0 tb0 VG VG sg13_hv_pmos w=0.5u l=2u
 xpm0 pu0 tmb VG VG sg13_hv_pmos w=0.5u l=2u
 xpc0 S0 cn0 pu0 VG sg13_hv_pmos w=0.5u l=2u
