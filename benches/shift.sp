@@ -10,14 +10,15 @@ Geodrop shift: the shifters and selectors alone on the gate rail's own impedance
 * four of the rail's time constants after the ramp.
 vsrc vin 0 pwl(0 0 10u {vdd})
 vlo vlo 0 pwl(0 0 10u {vout})
+vlod vlo_dut 0 pwl(0 0 10u {vout})
 vgs vgs 0 pwl(0 0 10u {0.875*vdd})
 rvg vgs vg 1.05meg
 cvg vg vin 9.1p
+cvgg vg 0 0.22p
 
 * PIN AMMETERS
 vmin vin vin_dut dc 0
 vmvg vg vg_dut dc 0
-vmlo vlo vlo_dut dc 0
 
 xdut vin_dut 0 vg_dut vlo_dut tm t5 t4 t3 t2 t1 t0 c5 c4 c3 c2 c1 c0 s5 s4 s3 s2 s1 s0 tml gdr_shift
 
@@ -53,16 +54,16 @@ vt3 t3 0 pwl(0 0 10u {vdd} 50u {vdd} 50.02u 0 60u 0 60.02u {vdd} 70u {vdd} 70.02
 vt2 t2 0 pwl(0 0 10u 0 50u 0 50.02u {vdd} 70u {vdd} 70.02u 0)
 vt1 t1 0 pwl(0 0 10u {vdd} 50u {vdd} 50.02u 0 60u 0 60.02u {vdd} 70u {vdd} 70.02u 0 150u 0 150.02u {vdd})
 vt0 t0 0 pwl(0 0 10u 0 50u 0 50.02u {vdd} 70u {vdd} 70.02u 0 150u 0 150.02u {vdd})
-vc5 cd5 0 pwl(0 0 10u 1.08 90u 1.08 90.02u 0 100u 0 100.02u 1.08 120u 1.08 120.02u 0 140u 0 140.02u 1.08)
-vc4 cd4 0 pwl(0 0 10u 0 90u 0 90.02u 1.08 100u 1.08 100.02u 0 110u 0 110.02u 1.08 120u 1.08 120.02u 0 130u 0 130.02u 1.08 140u 1.08 140.02u 0)
-vc3 cd3 0 pwl(0 0 10u 0 90u 0 90.02u 1.08 100u 1.08 100.02u 0 110u 0 110.02u 1.08 120u 1.08 120.02u 0 140u 0 140.02u 1.08 180u 1.08 180.02u 0)
-vc2 cd2 0 pwl(0 0 10u 0 90u 0 90.02u 1.08 100u 1.08 100.02u 0 110u 0 110.02u 1.08 120u 1.08 120.02u 0 130u 0 130.02u 1.08 140u 1.08 140.02u 0)
-vc1 cd1 0 pwl(0 0 10u 0 90u 0 90.02u 1.08 100u 1.08 100.02u 0 110u 0 110.02u 1.08 120u 1.08 120.02u 0 140u 0 140.02u 1.08 180u 1.08 180.02u 0)
-vc0 cd0 0 pwl(0 0 10u 0 90u 0 90.02u 1.08 100u 1.08 100.02u 0 110u 0 110.02u 1.08 120u 1.08 120.02u 0 130u 0 130.02u 1.08 140u 1.08 140.02u 0)
+vc5 cd5 0 pwl(0 0 10u {vout} 90u {vout} 90.02u 0 100u 0 100.02u {vout} 120u {vout} 120.02u 0 140u 0 140.02u {vout})
+vc4 cd4 0 pwl(0 0 10u 0 90u 0 90.02u {vout} 100u {vout} 100.02u 0 110u 0 110.02u {vout} 120u {vout} 120.02u 0 130u 0 130.02u {vout} 140u {vout} 140.02u 0)
+vc3 cd3 0 pwl(0 0 10u 0 90u 0 90.02u {vout} 100u {vout} 100.02u 0 110u 0 110.02u {vout} 120u {vout} 120.02u 0 140u 0 140.02u {vout} 180u {vout} 180.02u 0)
+vc2 cd2 0 pwl(0 0 10u 0 90u 0 90.02u {vout} 100u {vout} 100.02u 0 110u 0 110.02u {vout} 120u {vout} 120.02u 0 130u 0 130.02u {vout} 140u {vout} 140.02u 0)
+vc1 cd1 0 pwl(0 0 10u 0 90u 0 90.02u {vout} 100u {vout} 100.02u 0 110u 0 110.02u {vout} 120u {vout} 120.02u 0 140u 0 140.02u {vout} 180u {vout} 180.02u 0)
+vc0 cd0 0 pwl(0 0 10u 0 90u 0 90.02u {vout} 100u {vout} 100.02u 0 110u 0 110.02u {vout} 120u {vout} 120.02u 0 130u 0 130.02u {vout} 140u {vout} 140.02u 0)
 
 .control
 save v(vg) v(tm) v(tml) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(cd5) v(cd4) v(cd3) v(cd2) v(cd1) v(cd0)
-save v(s5) v(s4) v(s3) v(s2) v(s1) v(s0) i(vmin) i(vmvg) i(vmlo) i(vtm) i(vt5) i(vt4) i(vt3) i(vt2) i(vt1) i(vt0)
+save v(s5) v(s4) v(s3) v(s2) v(s1) v(s0) i(vmin) i(vmvg) i(vlod) i(vtm) i(vt5) i(vt4) i(vt3) i(vt2) i(vt1) i(vt0)
 tran 5n 210u 0 20n
 if vecmax(time) lt 209.9u
   echo "transient stopped early: no figures"
@@ -111,7 +112,7 @@ end
 let idd_na = 0
 foreach w 46e-6 206e-6
   let idle = (time ge $w) * (time le $w + 4e-6)
-  let amps = abs(mean(i(vmin)*idle)) + abs(mean(i(vmvg)*idle)) + abs(mean(i(vmlo)*idle))
+  let amps = abs(mean(i(vmin)*idle)) + abs(mean(i(vmvg)*idle)) + abs(mean(i(vlod)*idle))
   let amps = amps + abs(mean(i(vtm)*idle)) + abs(mean(i(vt5)*idle)) + abs(mean(i(vt4)*idle))
   let amps = amps + abs(mean(i(vt3)*idle)) + abs(mean(i(vt2)*idle)) + abs(mean(i(vt1)*idle)) + abs(mean(i(vt0)*idle))
   let na = amps/mean(idle)*1e9
