@@ -1,5 +1,7 @@
 Geodrop shift: the shifters and selectors alone on the gate rail's own impedance
 .param vout=1.08
+* At the header's reltol of 1e-4 the transient stopped with a timestep too small at node vg, in
+* the ramp or at an input edge, at most corners. abstol at 1 pA suits the nA idle currents.
 .option abstol=1e-12 reltol=1e-5
 .csparam vdd_c={vdd}
 .csparam vout_c={vout}
@@ -11,6 +13,8 @@ Geodrop shift: the shifters and selectors alone on the gate rail's own impedance
 vsrc vin 0 pwl(0 0 10u {vdd})
 vlo vlo 0 pwl(0 0 10u {vout})
 vlod vlo_dut 0 pwl(0 0 10u {vout})
+* VG as gdr_bias gives it (32 rhigh units tapped 4 from VIN) with gdr_gain's reservoir. The
+* bias block's 1.5 pF to VIN is left out, so the dip reads a little high.
 vgs vgs 0 pwl(0 0 10u {0.875*vdd})
 rvg vgs vg 1.05meg
 cvg vg vin 9.1p
@@ -47,6 +51,9 @@ xl0 s0 vg_dut trim_input
 xlt tmlx tml vlo 0 sg13g2_buf_1
 
 * STIMULUS
+* Every 10 us from 50 us: TM low through four T patterns; TM high through six codes, in which
+* every shifter rises and falls and all six flip at once at 90 and 120 us; T changed under TM
+* high; TM low, high and low again. The code ends at 100000.
 vtm tm 0 pwl(0 0 10u 0 80u 0 80.02u {vdd} 160u {vdd} 160.02u 0 170u 0 170.02u {vdd} 190u {vdd} 190.02u 0)
 vt5 t5 0 pwl(0 0 10u {vdd} 50u {vdd} 50.02u 0 60u 0 60.02u {vdd} 70u {vdd} 70.02u 0 150u 0 150.02u {vdd})
 vt4 t4 0 pwl(0 0 10u 0 50u 0 50.02u {vdd} 70u {vdd} 70.02u 0 150u 0 150.02u {vdd})

@@ -1,33 +1,40 @@
 .subckt gdr_shift VIN GND VG VOUT TM T5 T4 T3 T2 T1 T0 C5 C4 C3 C2 C1 C0 S5 S4 S3 S2 S1 S0 TML
 
 * MODE PIN
-xcm im VG TM GND sg13_hv_nmos w=1u l=0.6u
-xkm im tmb VG VG sg13_hv_pmos w=0.5u l=8u
-xmbp tmb im VG VG sg13_hv_pmos w=0.5u l=1u
+xcm im VG TM GND sg13_hv_nmos w=1u l=0.6u          ; clamp as gdr_gain's: VG across its gate against a grounded pin
+xkm im tmb VG VG sg13_hv_pmos w=0.5u l=8u          ; keeper, weak: it fights the clamp at every falling pin edge
+xmbp tmb im VG VG sg13_hv_pmos w=0.5u l=1u         ; short, so that the keeper lets go within a few ns
 xmbn tmb im GND GND sg13_hv_nmos w=0.5u l=1u
-xmtp tmg tmb VG VG sg13_hv_pmos w=0.5u l=1u
+xmtp tmg tmb VG VG sg13_hv_pmos w=0.5u l=1u        ; TM again at VG level for the selectors
 xmtn tmg tmb GND GND sg13_hv_nmos w=0.5u l=1u
 
 * MODE DOWN TO VOUT
-xmlp TML tmb VOUT VOUT sg13_hv_pmos w=2u l=0.5u
+* TMB swings to VG, so both devices hold up to 3.15 V across their gates: rated lengths.
+xmlp TML tmb VOUT VOUT sg13_hv_pmos w=2u l=0.5u    ; sees only -1.08 V of VGS at the lowest trial, near threshold at ss, -40 C
 xmln TML tmb GND GND sg13_hv_nmos w=0.5u l=0.6u
 
 * BIT 5
-xct5 it5 VG T5 GND sg13_hv_nmos w=1u l=0.6u
-xkt5 it5 tb5 VG VG sg13_hv_pmos w=0.5u l=8u
+* The code's high level can be 1.08 V against a pull-up with all of VG across its gate. Each
+* side of the pair pulls up through a long PMOS with its gate at GND, which limits the fight;
+* the cross pair itself is short, so that little gate charge rides on the switching nodes.
+* The B side is driven from its source: C low turns it on with VOUT on its gate, so no
+* inverter is needed on VOUT.
+xct5 it5 VG T5 GND sg13_hv_nmos w=1u l=0.6u        ; clamp, as TM's
+xkt5 it5 tb5 VG VG sg13_hv_pmos w=0.5u l=8u        ; at l=2u the keepers' fight drew 0.63 pC from VG at six falling pins (tt, 3.3 V)
 xtp5 tb5 it5 VG VG sg13_hv_pmos w=0.5u l=1u
 xtn5 tb5 it5 GND GND sg13_hv_nmos w=0.5u l=1u
-xua5 cn5 C5 GND GND sg13_hv_nmos w=2u l=0.6u
-xub5 cp5 VOUT C5 GND sg13_hv_nmos w=2u l=0.6u
-xqa5 qa5 GND VG VG sg13_hv_pmos w=0.5u l=8u
+xua5 cn5 C5 GND GND sg13_hv_nmos w=2u l=0.6u       ; flips against the limiter down to 0.75 V of VOUT at ss, -40 C, 3.6 V
+xub5 cp5 VOUT C5 GND sg13_hv_nmos w=2u l=0.6u      ; as xua5, its source on C5
+xqa5 qa5 GND VG VG sg13_hv_pmos w=0.5u l=8u        ; limiter: VG across its gate, rated length
 xqb5 qb5 GND VG VG sg13_hv_pmos w=0.5u l=8u
-xpa5 cn5 cp5 qa5 VG sg13_hv_pmos w=0.5u l=0.5u
+xpa5 cn5 cp5 qa5 VG sg13_hv_pmos w=0.5u l=0.5u     ; at 0.5u/10u with no limiter, six shifters drew 0.94 pC from VG (tt, 3.3 V)
 xpb5 cp5 cn5 qb5 VG sg13_hv_pmos w=0.5u l=0.5u
-xst5 S5 tb5 nt5 GND sg13_hv_nmos w=1u l=0.6u
+* S5 = not(tb5 and tmb or cn5 and tmg): T5 while TM is low, C5 while it is high
+xst5 S5 tb5 nt5 GND sg13_hv_nmos w=1u l=0.6u       ; pulls S5 down against gdr_gain's keeper through its clamp
 xsm5 nt5 tmb GND GND sg13_hv_nmos w=1u l=0.6u
 xsc5 S5 cn5 nc5 GND sg13_hv_nmos w=1u l=0.6u
 xsn5 nc5 tmg GND GND sg13_hv_nmos w=1u l=0.6u
-xpt5 pu5 tb5 VG VG sg13_hv_pmos w=0.5u l=2u
+xpt5 pu5 tb5 VG VG sg13_hv_pmos w=0.5u l=2u        ; long: limits the through current while an input is slow
 xpm5 pu5 tmb VG VG sg13_hv_pmos w=0.5u l=2u
 xpc5 S5 cn5 pu5 VG sg13_hv_pmos w=0.5u l=2u
 xpn5 S5 tmg pu5 VG sg13_hv_pmos w=0.5u l=2u
