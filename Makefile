@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := trim tempco startup startslow lineload loadstep iq loop gainloop noise refdead stress
+BENCHES := trim tempco startup startslow lineload loadstep iq loop gainloop noise refdead stress shift
 
 .PHONY: test pytest signoff typical nodeset extract crossings ztc vtop datasheet-plots window yield area plots layout layout-plot clean
 
@@ -61,7 +61,7 @@ yield: layout
 
 # Device area of every block from its netlist (the estimate for the blocks not drawn)
 area:
-	$(PYTHON) -m model.area ip/gdr_ref.spice ip/gdr_gain.spice ip/gdr_bias.spice ip/gdr_ea.spice ip/gdr_pass.spice
+	$(PYTHON) -m model.area ip/gdr_ref.spice ip/gdr_gain.spice ip/gdr_bias.spice ip/gdr_ea.spice ip/gdr_pass.spice ip/gdr_shift.spice
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/gds/gdr_gain.gds build/gds/gdr_ref.gds
