@@ -3,7 +3,7 @@
 * MODE PIN
 xcm im VG TM GND sg13_hv_nmos w=1u l=0.6u          ; clamp as gdr_gain's: VG across its gate against a grounded pin
 xkm im tmb VG VG sg13_hv_pmos w=0.5u l=8u          ; keeper, weak: it fights the clamp at every falling pin edge
-xmbp tmb im VG VG sg13_hv_pmos w=0.5u l=1u         ; short, so that the keeper lets go within a few ns
+xmbp tmb im VG VG sg13_hv_pmos w=0.5u l=1u         ; short: tmb rises fast and turns the keeper off, which ends the fight
 xmbn tmb im GND GND sg13_hv_nmos w=0.5u l=1u
 xmtp tmg tmb VG VG sg13_hv_pmos w=0.5u l=1u        ; TM again at VG level for the selectors
 xmtn tmg tmb GND GND sg13_hv_nmos w=0.5u l=1u
