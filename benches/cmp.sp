@@ -12,7 +12,8 @@ ren ens en 1k
 vinn inns 0 dc 1.2032
 rinn inns inn 1k
 vinp inps 0 pwl(0 1.1932 100u 1.1932 1100u 1.2132 2100u 1.1932)
-rinp inps inp 1k
+vset inpx inps pwl(0 0 1 0)
+rinp inpx inp 1k
 .control
 save v(cmp) v(inp) v(inn) i(vsup) i(vmo)
 
@@ -33,6 +34,41 @@ meas tran inp_down find v(inp) at=t_down
 meas tran inn_down find v(inn) at=t_down
 let trip_up = inp_up - inn_up
 let trip_down = inp_down - inn_down
+
+* EDGES ON EACH RAMP
+* Every accepted time point is kept, so a toggle of a few ns still shows as two crossings.
+let high = v(cmp) gt 0.6
+let points = length(high)
+let flips = abs(high[1,points-1] - high[0,points-2])
+let after = time[1,points-1]
+let edges_up = floor(mean(flips*(after gt 100u)*(after le 1100u))*(points-1) + 0.5)
+let edges_down = floor(mean(flips*(after gt 1100u)*(after le 2100u))*(points-1) + 0.5)
+set edges_up = $&edges_up
+set edges_down = $&edges_down
+
+* SETTLING WAVEFORM: TAU 4 US FROM 10 MV AWAY TO 0.2 MV PAST THE MID TRIP
+* vset carries the offset and the settling in mV-sized numbers, so the PWL keeps its resolution.
+let centre = (trip_up + trip_down)/2
+let below = centre - 0.01
+let above = centre + 0.01
+set settle = ( 0 $&below 100u $&below )
+let step = 1
+while step <= 60
+  let time_k = 100u + step*1u
+  let level = centre + 0.0002 - 0.0102*exp(-step/4)
+  set settle = ( $settle $&time_k $&level )
+  let step = step + 1
+end
+set settle = ( $settle 300u $&level 300.1u $&above )
+let step = 1
+while step <= 60
+  let time_k = 300.1u + step*1u
+  let level = centre - 0.0002 + 0.0102*exp(-step/4)
+  set settle = ( $settle $&time_k $&level )
+  let step = step + 1
+end
+set settle_end = $&level
+
 let ioff_na = (abs(isup_off) + abs(iout_off))*1e9
 let ion_ua = (abs(isup_on) + abs(iout_on))*1e6
 echo "ioff_na = $&ioff_na"
@@ -42,7 +78,9 @@ echo "ion_ua = $&ion_ua"
 * across 0.6 V on the way; the levels at the ramps' ends keep such a crossing from counting.
 if cmp_up_start < 0.2 & cmp_up_end > 1.0 & cmp_down_end < 0.2
   let offset_mv = abs(trip_up + trip_down)/2*1e3
+  let hyst_mv = (trip_up - trip_down)*1e3
   echo "offset_mv = $&offset_mv"
+  echo "hyst_mv = $&hyst_mv"
 else
   echo "CMP does not follow INP - INN through the ramps: offset_mv not printed"
 end
@@ -62,5 +100,24 @@ let delay_us = max(rise_us, fall_us)
 echo "rise_us = $&rise_us"
 echo "fall_us = $&fall_us"
 echo "delay_us = $&delay_us"
+
+* SETTLING: RISING TO 300 US, FALLING TO 500 US
+alter @vinp[pwl] = [ 0 1.2032 500u 1.2032 ]
+alter @vset[pwl] = [ $settle 500u $settle_end ]
+tran 0.1u 500u 0 0.5u
+meas tran settle_high find v(cmp) at=300u
+meas tran settle_low find v(cmp) at=500u
+let high = v(cmp) gt 0.6
+let points = length(high)
+let flips = abs(high[1,points-1] - high[0,points-2])
+let after = time[1,points-1]
+let edges_rise = floor(mean(flips*(after gt 100u)*(after le 300u))*(points-1) + 0.5)
+let edges_fall = floor(mean(flips*(after gt 300u)*(after le 500u))*(points-1) + 0.5)
+echo "settle_high_v = $&settle_high"
+echo "settle_low_v = $&settle_low"
+
+* EXACTLY ONE EDGE ON EACH RAMP AND SETTLING
+let extra_edges = abs($edges_up - 1) + abs($edges_down - 1) + abs(edges_rise - 1) + abs(edges_fall - 1)
+echo "extra_edges = $&extra_edges"
 .endc
 .end

@@ -47,7 +47,16 @@ xmcd vc vc VOUT VOUT sg13_hv_pmos w=2u l=0.5u      ; sets vc one VSG below VOUT
 xm9 vc d1 GND GND sg13_hv_nmos w=3.5u l=40u        ; a quarter of xm5's current
 
 * OUTPUT
+* OUT crosses the trip as slowly as the input, and a plain inverter's gate-drain charge kicked
+* it back across, so CMP chattered. The keeper latches the first inverter: OUT must pass a
+* second threshold, tens of mV beyond the kick, before it flips back.
 xmh OUT EN VOUT VOUT sg13_hv_pmos w=0.5u l=0.5u     ; holds OUT high, CMP low, while EN is low
-xmop CMP OUT VOUT VOUT sg13_hv_pmos w=1u l=0.5u
-xmon CMP OUT GND GND sg13_hv_nmos w=0.5u l=0.6u
+xmap sa OUT VOUT VOUT sg13_hv_pmos w=1u l=0.5u
+xman sa OUT GND GND sg13_hv_nmos w=0.5u l=0.6u
+xmkp sa sb VOUT VOUT sg13_hv_pmos w=0.5u l=7u       ; keeper: OUT thresholds about 0.5 and 0.67 V at tt, 1.2 V
+xmkn sa sb GND GND sg13_hv_nmos w=0.5u l=14u        ; keeper: 55 mV wide at ff, 125 C against a 10 mV kick
+xmbp sb sa VOUT VOUT sg13_hv_pmos w=1u l=0.5u
+xmbn sb sa GND GND sg13_hv_nmos w=0.5u l=0.6u
+xmop CMP sb VOUT VOUT sg13_hv_pmos w=1u l=0.5u      ; drives CMP's load, off the latch
+xmon CMP sb GND GND sg13_hv_nmos w=0.5u l=0.6u
 .ends gdr_cmp
