@@ -54,7 +54,7 @@ xmh OUT EN VOUT VOUT sg13_hv_pmos w=0.5u l=0.5u     ; holds OUT high, CMP low, w
 xmap sa OUT VOUT VOUT sg13_hv_pmos w=1u l=0.5u
 xman sa OUT GND GND sg13_hv_nmos w=0.5u l=0.6u
 xmkp sa sb VOUT VOUT sg13_hv_pmos w=0.5u l=7u       ; keeper: OUT thresholds about 0.5 and 0.67 V at tt, 1.2 V
-xmkn sa sb GND GND sg13_hv_nmos w=0.5u l=14u        ; keeper: 55 mV wide at ff, 125 C against a 10 mV kick
+xmkn sa sb GND GND sg13_hv_nmos w=0.5u l=14u        ; keeper: 55 mV wide at ff, 125 C against a 10 to 15 mV kick
 xmbp sb sa VOUT VOUT sg13_hv_pmos w=1u l=0.5u
 xmbn sb sa GND GND sg13_hv_nmos w=0.5u l=0.6u
 xmop CMP sb VOUT VOUT sg13_hv_pmos w=1u l=0.5u      ; drives CMP's load, off the latch
