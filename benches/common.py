@@ -73,8 +73,11 @@ def last_point(raw: Path) -> dict[str, float]:
     return dict(zip(names, points[-1]))
 
 
-# Each trim bit's clamped input and inverter output in gdr_gain: a latch through its keeper
-TRIM_LATCH = re.compile(r"^xdut\.xgain\.([ib])([0-5])$")
+# Each trim bit's latches: its clamped pin and inverter output in gdr_shift (it, tb), the
+# selector's output S and pull-up node (s, pu), and the clamped input and inverter output in
+# gdr_gain (i, b).  Those named in FOLLOWS sit at VG when the bit is 1.
+TRIM_LATCH = re.compile(r"^xdut\.(?:xgain\.(i|b)|xshift\.(it|tb|pu)|(s))([0-5])$")
+FOLLOWS = {"i", "it", "pu", "s"}
 
 
 def nodeset_lines(point: dict[str, float], by_code: bool = False) -> list[str]:
@@ -97,8 +100,9 @@ def nodeset_lines(point: dict[str, float], by_code: bool = False) -> list[str]:
         if by_code and latch:
             if rail is None:
                 raise BenchError("no v(xdut.vg) in the solved point: the trim latches cannot be set")
-            side, bit = latch.groups()
-            level = f"b{bit}" if side == "i" else f"(1-b{bit})"
+            side = next(g for g in latch.groups()[:3] if g)
+            bit = latch.group(4)
+            level = f"b{bit}" if side in FOLLOWS else f"(1-b{bit})"
             lines.append(f".nodeset v({net})={{{level}*{rail:.6e}}}")
         else:
             lines.append(f".nodeset v({net})={value:.6e}")

@@ -32,6 +32,7 @@ FAST_TEST = ".if (sg13g2_hv_nmos_toxo < 0.97)"
 # carry Magic's names, so the nodeset must name the same nets.
 DRAWN = ("gdr_ref", "gdr_gain")
 TEMPS = (-40, 27, 125)
+STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 def cell_netlist(cell: str) -> Path:
@@ -52,20 +53,21 @@ def header(models: Path, mos: str, rc: str) -> str:
         f".lib {models / 'cornerHBT.lib'} hbt_{rc}",
         f".lib {models / 'cornerDIO.lib'} dio_{mos}",
         f".include {models / 'sg13g2_bondpad.lib'}",
+        f".include {STDCELL}",
     ])
 
 
 def solve(kit: Path, corner: str, temp: float = 27) -> list[str]:
     mos, rc, vdd, _ = CORNERS[corner]
     cells = "\n".join(f".include {cell_netlist(c)}" for c in
-                      ["gdr_ref", "gdr_bias", "gdr_gain", "gdr_ea", "gdr_pass"])
+                      ["gdr_ref", "gdr_bias", "gdr_gain", "gdr_ea", "gdr_pass", "gdr_cmp", "gdr_shift"])
     with tempfile.TemporaryDirectory() as tmp:
         run = Path(tmp)
         (run / ".spiceinit").write_text((kit / ".spiceinit").read_text() + "set num_threads=1\n")
         deck = run / "nodeset.sp"
         deck.write_text(
             f"* Geodrop nodeset generator, {corner}\n{header(kit / 'models', mos, rc)}\n"
-            f".option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 trtol=1 itl4=100 rshunt=1e12\n.temp {temp:g}\n.param vdd={vdd}\n"
+            f".option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-5 trtol=1 itl4=100 rshunt=1e12\n.temp {temp:g}\n.param vdd={vdd}\n"
             f"{cells}\n{circuit(32, 'dc 1', vin=RAMP_VIN)}"
             f".control\n{RAMP_TRAN}\nset filetype=ascii\nwrite last.raw\n.endc\n.end\n"
         )

@@ -2,6 +2,7 @@
 
 * MODE PIN
 xcm im VG TM GND sg13_hv_nmos w=1u l=0.6u          ; clamp as gdr_gain's: VG across its gate against a grounded pin
+xcim im GND cap_cmim w=6u l=6u                     ; 55 fF holds the clamped node: bare, Newton stalled on the pin in the supply ramp at ff, 125 C
 xkm im tmb VG VG sg13_hv_pmos w=0.5u l=8u          ; keeper, weak: it fights the clamp at every falling pin edge
 xmbp tmb im VG VG sg13_hv_pmos w=0.5u l=1u         ; short: tmb rises fast and turns the keeper off, which ends the fight
 xmbn tmb im GND GND sg13_hv_nmos w=0.5u l=1u
@@ -20,6 +21,7 @@ xmln TML tmb GND GND sg13_hv_nmos w=0.5u l=0.6u
 * The B side is driven from its source: C low turns it on with VOUT on its gate, so no
 * inverter is needed on VOUT.
 xct5 it5 VG T5 GND sg13_hv_nmos w=1u l=0.6u        ; clamp, as TM's
+xcit5 it5 GND cap_cmim w=6u l=6u
 xkt5 it5 tb5 VG VG sg13_hv_pmos w=0.5u l=8u        ; at l=2u the keepers' fight drew 0.63 pC from VG at six falling pins (tt, 3.3 V)
 xtp5 tb5 it5 VG VG sg13_hv_pmos w=0.5u l=1u
 xtn5 tb5 it5 GND GND sg13_hv_nmos w=0.5u l=1u
@@ -41,6 +43,7 @@ xpn5 S5 tmg pu5 VG sg13_hv_pmos w=0.5u l=2u
 
 * BIT 4
 xct4 it4 VG T4 GND sg13_hv_nmos w=1u l=0.6u
+xcit4 it4 GND cap_cmim w=6u l=6u
 xkt4 it4 tb4 VG VG sg13_hv_pmos w=0.5u l=8u
 xtp4 tb4 it4 VG VG sg13_hv_pmos w=0.5u l=1u
 xtn4 tb4 it4 GND GND sg13_hv_nmos w=0.5u l=1u
@@ -61,6 +64,7 @@ xpn4 S4 tmg pu4 VG sg13_hv_pmos w=0.5u l=2u
 
 * BIT 3
 xct3 it3 VG T3 GND sg13_hv_nmos w=1u l=0.6u
+xcit3 it3 GND cap_cmim w=6u l=6u
 xkt3 it3 tb3 VG VG sg13_hv_pmos w=0.5u l=8u
 xtp3 tb3 it3 VG VG sg13_hv_pmos w=0.5u l=1u
 xtn3 tb3 it3 GND GND sg13_hv_nmos w=0.5u l=1u
@@ -81,6 +85,7 @@ xpn3 S3 tmg pu3 VG sg13_hv_pmos w=0.5u l=2u
 
 * BIT 2
 xct2 it2 VG T2 GND sg13_hv_nmos w=1u l=0.6u
+xcit2 it2 GND cap_cmim w=6u l=6u
 xkt2 it2 tb2 VG VG sg13_hv_pmos w=0.5u l=8u
 xtp2 tb2 it2 VG VG sg13_hv_pmos w=0.5u l=1u
 xtn2 tb2 it2 GND GND sg13_hv_nmos w=0.5u l=1u
@@ -101,6 +106,7 @@ xpn2 S2 tmg pu2 VG sg13_hv_pmos w=0.5u l=2u
 
 * BIT 1
 xct1 it1 VG T1 GND sg13_hv_nmos w=1u l=0.6u
+xcit1 it1 GND cap_cmim w=6u l=6u
 xkt1 it1 tb1 VG VG sg13_hv_pmos w=0.5u l=8u
 xtp1 tb1 it1 VG VG sg13_hv_pmos w=0.5u l=1u
 xtn1 tb1 it1 GND GND sg13_hv_nmos w=0.5u l=1u
@@ -121,6 +127,7 @@ xpn1 S1 tmg pu1 VG sg13_hv_pmos w=0.5u l=2u
 
 * BIT 0
 xct0 it0 VG T0 GND sg13_hv_nmos w=1u l=0.6u
+xcit0 it0 GND cap_cmim w=6u l=6u
 xkt0 it0 tb0 VG VG sg13_hv_pmos w=0.5u l=8u
 xtp0 tb0 it0 VG VG sg13_hv_pmos w=0.5u l=1u
 xtn0 tb0 it0 GND GND sg13_hv_nmos w=0.5u l=1u

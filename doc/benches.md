@@ -20,6 +20,14 @@ dead state voids the run instead of passing. Figures are printed as `name = numb
 | `ref_dead.sp` | the reference alone, twice: from a .nodeset at its zero-current state, and from rest (the operating point at VIN = 0, then a 10 us ramp); the lower VREF of the two after 200 us | vref_v |
 | `ref_block.sp` | the reference alone, VIN swept from 3.6 to 2.7 V, IREF into gdr_bias's input device | line_mv_per_v |
 | `gain_block.sp` | the gain stage alone at mid code, VREF 0.81 V through 100 kOhm, IBG 2 uA | vsref_v, vtop_v |
+| `cmp.sp` | the comparator alone, VOUT an ideal 1.2 V, INN at VTRIM (1.2032 V), CMP loaded by a standard-cell buffer; EN low then high; INP ramped 20 mV over 1 ms up and back down, the offset being the mid point of the two trips and counted only when CMP is low before and high after the rising ramp (so swapped inputs print no offset); INP settling with a 4 us time constant to 0.2 mV either side of the sample's own trip; steps from 50 mV to 1 mV past each trip | offset_mv, hyst_mv, extra_edges (CMP edges beyond one a ramp or settling), delay_us, ioff_na, ion_ua |
+| `shift.sp` | the shifters alone on VG as gdr_bias gives it (7/8 VIN behind 1.05 MOhm with the 9.1 pF reservoir), the code from standard-cell buffers on an ideal VOUT of 1.08 V, each S loaded by a copy of gdr_gain's clamp, keeper and inverter; T patterns with TM low, codes with TM high, TM toggled; every source ramps from 0, and the deck runs at reltol 1e-5 and abstol 1 pA | level_pct, settle_us, idd_na, vg_dip_pct |
+
+Every deck that simulates the regulator includes `benches/testoff.inc`: TM, VTRIM, CLK, RSTN
+and START held at GND through 1 kOhm, and the search's logic as `benches/sar_idle.inc`, the
+kit's tie cells on VOUT holding D5..D0 at 100000 and DONE low, which is the RTL's state while
+TML is low. The command benches take the same from `benches/common.py`; the stress bench's
+third run raises TM with VIN and sets VTRIM to its target.
 
 The loop figures are printed only when the loop gain at 10 Hz is at least 40 dB with the
 sign of negative feedback. Decks start from the nodeset of their supply (`nodeset.inc`), and
@@ -42,13 +50,18 @@ supply-ramp transient and starts every operating point from that solution.
 | `model_yield.py` | outside CI (`make yield`): the model's blocks at nominal, then 40 mismatch samples of each block and 10,000 model parts drawn from them | yield_pct, stretch_yield_pct, window_mean_mv, window_sd_mv, window_p999_mv, window_max_mv, error_max_mv |
 | `startup.py` | the trim as above, then VIN from 0 V in `--ramp-us` at the run's temperature with that code and 0.1 mA | reach_us, peak_v, ref_us |
 | `loadstep.py` | the trim as above, then two transients at the run's temperature, each from its own supply ramp at its code, load and temperature: at mid code 0.5 to 5 to 0.5 mA and then 0.1 to 5 to 0.1 mA, at the trimmed code 0.1 to 5 to 0.1 mA, every edge 1 us and every load held 40 us; the dip is the output just before the 0.1 to 5 mA step less its lowest value from the release peak to 30 us after the release edge, and 0 where it never falls below that level | undershoot_mv, release_peak_v, light_undershoot_mv, light_release_v, light_dip_mv, trimmed_undershoot_mv, trimmed_release_v, trimmed_dip_mv |
-| `stress.py` | VIN from 0 V to the run's supply in 10 us, 0.1 mA, a step to 5 mA at 120 us and back at 170 us, at mid code and at its complement (code 31), so that every trim bit is seen in both states; the MOS devices and their nets come from the netlist that signoff hands the bench (extracted where drawn), flattened by `model/stress.py`; every terminal net is saved and the voltage across each gate is taken at every time point: the larger of VGS and VGD, and VGB where the device has no channel (VGS and VGD both below 0.4 V on the device's own side). Steady state is the last 20 us before each step and before the end; the run is voided if VREF or VOUT is dead there | steady_v, transient_v, over_us (longest time a gate holds more than 3.3 V), short_count (devices under the rated length that hold more than 2.7 V) |
+| `stress.py` | VIN from 0 V to the run's supply in 10 us, 0.1 mA, a step to 5 mA at 120 us and back at 170 us, at mid code and at its complement (code 31), so that every trim bit is seen in both states, and a third time in test mode (TM with VIN, the selectors on the logic's 100000 against pins at 31); the MOS devices and their nets come from the netlist that signoff hands the bench (extracted where drawn), flattened by `model/stress.py`; every terminal net is saved and the voltage across each gate is taken at every time point: the larger of VGS and VGD, and VGB where the device has no channel (VGS and VGD both below 0.4 V on the device's own side). Steady state is the last 20 us before each step and before the end; the run is voided if VREF or VOUT is dead there | steady_v, transient_v, over_us (longest time a gate holds more than 3.3 V), short_count (devices under the rated length that hold more than 2.7 V) |
+
+| `sar.py` | the search on the whole regulator at 27 C, 3.3 V, 1 mA static load, static pins at code 24: gdr_sar's RTL in ngspice's d_cosim (Icarus, built into the run folder) behind the kit's standard-cell buffers on VOUT (`benches/sar_cosim.inc`); VIN ramps in 10 us, TM rises at 60 us with RSTN high, RSTN pulses at 70 us, the output at mid code is read from 80 to 88 us, START at 90 us, then RSTN after DONE, a second START, TM low mid-search and back; the tester's clock is 200 kHz | code, bit5..bit0, error_mv, vmid_v, production_code, code_step, held_code, reset_code, tm_low_code, tm_back_code, mid_code_misses, static_v, tm_min_v, tm_max_v, search_us |
+| `sar_logic.py` | no corners: the RTL bench `rtl/gdr_sar_tb.sv` in Icarus, against a behavioural comparator that answers wrongly for 37.5 us after each code change; every target 0 to 63 and beyond both ends, reset and start mid-search, TM low mid-search and after DONE, CMP held either way, each trial's length | checks, failures |
+| `sar_flow.py` | no corners: the logic through ORFS on the kit's standard cells (`flow/`, results in build/sar_flow, 3 threads), then OpenSTA on the final database with only the slow 1.08 V, 125 C library for setup and only the fast 1.32 V, -40 C library for hold; the router's final violation count; cell area and the typical library's leakage over the placed cells at 1.2 V | setup_slack_ns, hold_slack_ns, drc_violations, area_um2, leakage_ua |
 
 `benches/nodeset.py` (`make nodeset`) writes the nodesets: for each process it runs the same
 supply ramp on the regulator, with the drawn blocks' extracted netlists, and keeps every net
 of the last point. A fast-MOS solution at 2.7 V and −40 C is picked by the kit's oxide factor,
-not by the supply. The command benches' own nodeset writes each trim bit's latch (its clamped
-input and its inverter's output in gdr_gain) as an expression of the bit's parameter and the
+not by the supply. The command benches' own nodeset writes each trim bit's latches (the
+clamped pin and its inverter in gdr_shift, the selector's output, and the clamped input and
+its inverter in gdr_gain) as an expression of the bit's parameter and the
 solved gate rail, so that a run that moves to another code by alterparam and reset starts
 with every latch on its new side.
 

@@ -1,8 +1,9 @@
 # Geodrop blocks
 
 Geodrop regulates VOUT to a tap of VTOP, a voltage that the gain stage makes flat in
-temperature from a reference whose drift its PMOS divider cancels. The five blocks sit on
-the input supply and use sg13_hv devices only.
+temperature from a reference whose drift its PMOS divider cancels. The five regulator blocks
+sit on the input supply and use sg13_hv devices only. A successive-approximation trim search
+(a comparator, shifters and a small logic block) finds the trim code on the die in test mode.
 
 | cell | ports | job |
 |---|---|---|
@@ -11,7 +12,10 @@ the input supply and use sg13_hv devices only.
 | `gdr_gain` | VIN GND VREF IBG RDY VG FBI FBO T5..T0 VSREF | amplifier with the compensated divider MP1/MP2; ratio tap with six trim bits |
 | `gdr_ea` | VIN GND INP INN IBE RDY G CX | error amplifier in unity gain (INP = VSENSE, INN = VSREF), drives the pass gate |
 | `gdr_pass` | VIN G VOUT CX | pass PMOS and the Miller capacitor with its nulling resistor |
-| `geodrop` | VIN VOUT VSENSE GND T5..T0 | top level; joins FBI and FBO |
+| `gdr_shift` | VIN GND VG VOUT TM T5..T0 C5..C0 S5..S0 TML | clamps the T and TM pins onto VG; shifts the search's code C up from VOUT to VG; S = T while TM is low, S = C while TM is high; TML is TM in the VOUT domain |
+| `gdr_cmp` | VIN GND VOUT INP INN EN CMP | the search's comparator, INP = VSENSE, INN = VTRIM; CMP high when INP is above INN; no current while EN (TML) is low |
+| `gdr_sar` | clk rst_n tml start cmp code[5:0] done | the search's logic, SystemVerilog (`rtl/gdr_sar.sv`), the kit's standard cells on VOUT |
+| `geodrop` | VIN VOUT VSENSE GND T5..T0 TM VTRIM CLK RSTN START D5..D0 DONE | top level; joins FBI and FBO; D5..D0 is the search's code |
 
 ## gdr_ref
 
@@ -118,3 +122,56 @@ The pass PMOS (1000u/0.5u) is sized by its light-load gm, not by its drive: at 0
 125 C its gm keeps the output pole near 2 MHz, and 5 mA at ss, −40 C, 2.7 V needs G at
 1.6 V. Cc is 8 pF, about eight times the pass gate's capacitance, which lifts the light-load
 pole toward gm/CL; Rz of 4.6 kOhm puts a left-half-plane zero near 5 MHz at light load.
+
+## gdr_shift
+
+The T and TM pins swing to VIN, so each enters through an NMOS clamp with its gate at VG and
+a weak keeper into an inverter on VG, as gdr_gain's inputs do. Each code bit from the logic
+(0 or VOUT, 1.08 V at the lowest trial) is shifted up by a cross-coupled PMOS pair on VG.
+The pair pulls up through long PMOS limiters with their gates at GND, so that a pull-down
+driven by only 1.08 V wins against it at ss, −40 C with VG at 3.15 V; the B side is driven
+from its source, so no inverter is needed on VOUT. An AOI22 selector on VG gives
+S = T while TM is low and S = C while TM is high, and S drives gdr_gain's clamped trim
+inputs. TML, TM brought down to VOUT, is an inverter on VOUT whose devices are at rated
+length since its input swings to VG. Every path is CMOS, so the block draws leakage only.
+
+VG is a 1 MOhm rail with a 9.1 pF reservoir. The shifters' own switching takes 0.25 pC from
+it, a dip of at most 3.7 % (shift_vg_dip). The larger load is gdr_gain's trim switches: when
+five or six bits change at once their gates take the rail down by 16 to 19 %, which recovers
+with a time constant of about 11 us, inside a trial's 40 us of settling.
+
+## gdr_cmp
+
+A PMOS pair from VIN (200u/5u a side, for 0.2 mV of threshold spread a pair) with long NMOS
+diode loads. One side's current reaches OUT through a long PMOS mirror on VIN, the other's is
+sunk at OUT, and OUT is clamped between about 0.2 V and VOUT, so the output stage runs from
+VOUT. The bias is (VIN − VSG)/R from a 3 MOhm rhigh string, switched by EN under a cascode
+at VOUT, and the tail's cascode at VOUT keeps the pair's common source above VOUT while the
+tail is off, so no gate holds VIN. With EN low a PMOS holds OUT high and CMP low.
+
+The output stage is a latch on VOUT: an inverter with a weak keeper, which OUT must take
+past a second threshold to flip back. OUT moves as slowly as the input near the trip, and a
+plain inverter there kicked OUT back across its threshold and chattered; the latch's
+window on OUT (55 mV at ff_hot) swamps that kick, and referred to the input it is below
+0.1 mV.
+
+## gdr_sar
+
+The search's logic (`rtl/gdr_sar.sv`) runs on the tester's 200 kHz clock. RSTN low or TML
+low clears every flop at once and holds the code at 100000, and the release passes two
+flops so that it never falls on a clock edge. START and CMP are synchronised (three and two
+flops). A rising START begins a search from mid code; each trial is held for SETTLE = 10
+clocks (50 us), and the bit is kept when the synchronised CMP is low, sampled into the first
+flop two clocks before the decision, so the comparator sees 40 us of settling. After bit 0
+DONE rises and the code holds until RSTN, TML low or a new START.
+
+| port | domain | function |
+|---|---|---|
+| clk | VOUT | the tester's clock, 200 kHz |
+| rst_n | VOUT | asynchronous clear to mid code |
+| tml | VOUT | test mode; low holds mid code |
+| start | VOUT | a rising edge starts a search; at least one clock long |
+| cmp | VOUT | high when the output is above VTRIM |
+| code[5:0] | VOUT | the trial or found code (D5..D0, and C5..C0 to gdr_shift) |
+| done | VOUT | the search has ended |
+
