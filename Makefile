@@ -84,7 +84,7 @@ layout-plot: $(LAYOUTS)
 
 # The crossings, outside CI: each block's shortest bench and the regulator's benches at slow
 # MOS with fast passives and the reverse, and fast and hot at 2.7 V; logs in build/crossings/
-CROSS_BENCHES := trim tempco startup loop gainloop loadstep lineload iq refdead
+CROSS_BENCHES := trim tempco startup loop gainloop loadstep lineload iq refdead cmp shift
 crossings: layout
 	@mkdir -p build/crossings
 	@for c in ss_bcs ff_wcs ff_hot_2v7; do \

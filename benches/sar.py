@@ -8,8 +8,8 @@ from common import ROOT, VTRIM, BenchError, check_live, main_guard, run, setting
 from model import stress
 from model.trim import MID_CODE, TARGET_V, trim
 
-# static pins during the test: a code away from mid code, so that TM's edges show
-STATIC_CODE = 24
+# static pins during the test: four steps below mid code, so that TM's edges show
+STATIC_CODE = 28
 LOAD_MA = 1.0
 CLOCK_HZ = 200e3
 

@@ -71,7 +71,9 @@ vc0 cd0 0 pwl(0 0 10u 0 90u 0 90.02u {vout} 100u {vout} 100.02u 0 110u 0 110.02u
 .control
 save v(vg) v(tm) v(tml) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(cd5) v(cd4) v(cd3) v(cd2) v(cd1) v(cd0)
 save v(s5) v(s4) v(s3) v(s2) v(s1) v(s0) i(vmin) i(vmvg) i(vlod) i(vtm) i(vt5) i(vt4) i(vt3) i(vt2) i(vt1) i(vt0)
-tran 5n 210u 0 20n
+* 5 ns steps at most: with 20 ns, five shifters flipping together at 110 us stopped the run
+* with a timestep too small (tt, 3.6 V)
+tran 5n 210u 0 5n
 if vecmax(time) lt 209.9u
   echo "transient stopped early: no figures"
   quit

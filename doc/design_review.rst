@@ -259,8 +259,8 @@ Review of the trim search and of the drawn core
 
 The plan of the trim search (R31 to R38) was reviewed before it was built; the drawn core
 was reviewed as measured on the extracted reference and gain stage (R39 to R45). The trim
-search and the whole regulator drawn are later steps of the plan: a finding that one of
-them covers is marked "open" with that step.
+search is built; the whole regulator drawn is a later step of the plan, and a finding that it
+covers is marked "open" with that step.
 
 .. list-table::
    :header-rows: 1
@@ -276,32 +276,37 @@ them covers is marked "open" with that step.
        1.478 V, code 0 at ff 0.940 V), also after a reset to 0 or TM toggled mid-search.
      - serious
      - The code resets to 100000 and is held there while TML is low.
-     - Open: the trim search (its output row, with TM before RSTN, RSTN after DONE and
-       TM toggled mid-search in the sar bench).
+     - sar bench: search_output_low, search_output_high and search_mid_code (TM raised
+       before RSTN, RSTN after DONE, TM low mid-search and back); sar_logic (reset, start and
+       TM low mid-search; search_logic).
    * - R32
      - Ideal bridges from d_cosim drive the shifters at 1.2 V where the die gives VOUT,
        down to 1.094 V at trial 16 at ss.
      - serious
      - The kit's standard-cell buffer on VOUT between each bridge and gdr_shift, a
        standard-cell input on CMP; a shifter bench at 1.08 V input.
-     - Open: the trim search (sar bench, the shifters' own bench).
+     - sar bench (``benches/sar_cosim.inc``: standard-cell buffers on VOUT either side of
+       d_cosim); shift bench at 1.08 V input, every corner at 2.7 and 3.6 V (shift_level).
    * - R33
      - The search's accuracy budget came to 5.6 mV against 5 mV.
      - serious
      - Comparator offset at most 1.0 mV, error target at most 6 mV.
-     - Open: the trim search (search_trimmed_accuracy, the comparator's offset row).
+     - search_trimmed_accuracy (sar bench), cmp_offset (30 samples at every corner),
+       cmp_hysteresis, model_search (the model with the offset at its bound).
    * - R34
      - A settling count set from the typical tap RC leaves 2.0 mV after a 214 mV step at
        ss, -40 C.
      - serious
-     - At least 35 us a bit.
-     - Open: the trim search (the logic's settling parameter, the sar bench).
+     - At least 35 us a bit: 10 clocks of the tester's 200 kHz, of which the comparator
+       sees 40 us after its synchroniser.
+     - sar_logic (its comparator answers wrongly for 37.5 us after each code change);
+       search_trimmed_accuracy.
    * - R35
      - Trials 16 and 48 sit 14 and 8 mV inside the core's window at ss_cold, so a load
        step during a trial would leave it.
      - minor
      - The core's load is static in test mode.
-     - Open: the trim search (the sar bench runs a static load).
+     - The sar bench runs a static 1 mA load; search_output_low, search_output_high.
    * - R36
      - The Miller capacitor's bottom plate, which has the larger parasitic, sat on NZ.
      - minor
@@ -312,7 +317,8 @@ them covers is marked "open" with that step.
      - minor
      - They sit on the gate rail VG like the trim inverters, and the stress bench covers
        test mode.
-     - Open: the trim search (gate_stress_steady with the new blocks).
+     - gate_stress_steady and the other stress rows with the new blocks, and a third run in
+       test mode; the datasheet's device-stress section.
    * - R38
      - The 100 um gate rule skipped the core, whose 600 um and 400 um pull-ups fix its
        box's length.

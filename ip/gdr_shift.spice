@@ -2,7 +2,7 @@
 
 * MODE PIN
 xcm im VG TM GND sg13_hv_nmos w=1u l=0.6u          ; clamp as gdr_gain's: VG across its gate against a grounded pin
-xcim im GND cap_cmim w=6u l=6u                     ; 55 fF holds the clamped node: bare, Newton stalled on the pin in the supply ramp at ff, 125 C
+xcim im GND cap_cmim w=6u l=6u                     ; 55 fF holds the clamped node against VG's steps in the supply ramp
 xkm im tmb VG VG sg13_hv_pmos w=0.5u l=8u          ; keeper, weak: it fights the clamp at every falling pin edge
 xmbp tmb im VG VG sg13_hv_pmos w=0.5u l=1u         ; short: tmb rises fast and turns the keeper off, which ends the fight
 xmbn tmb im GND GND sg13_hv_nmos w=0.5u l=1u
@@ -31,6 +31,7 @@ xqa5 qa5 GND VG VG sg13_hv_pmos w=0.5u l=8u        ; limiter: VG across its gate
 xqb5 qb5 GND VG VG sg13_hv_pmos w=0.5u l=8u
 xpa5 cn5 cp5 qa5 VG sg13_hv_pmos w=0.5u l=0.5u     ; at 0.5u/10u with no limiter, six shifters drew 0.94 pC from VG (tt, 3.3 V)
 xpb5 cp5 cn5 qb5 VG sg13_hv_pmos w=0.5u l=0.5u
+xccp5 cp5 GND cap_cmim w=3u l=3u                  ; holds cp low as VG rises: the shifter powers up as for a low bit, and no bank flips together when VOUT arrives
 * S5 = not(tb5 and tmb or cn5 and tmg): T5 while TM is low, C5 while it is high
 xst5 S5 tb5 nt5 GND sg13_hv_nmos w=1u l=0.6u       ; pulls S5 down against gdr_gain's keeper through its clamp
 xsm5 nt5 tmb GND GND sg13_hv_nmos w=1u l=0.6u
@@ -53,6 +54,7 @@ xqa4 qa4 GND VG VG sg13_hv_pmos w=0.5u l=8u
 xqb4 qb4 GND VG VG sg13_hv_pmos w=0.5u l=8u
 xpa4 cn4 cp4 qa4 VG sg13_hv_pmos w=0.5u l=0.5u
 xpb4 cp4 cn4 qb4 VG sg13_hv_pmos w=0.5u l=0.5u
+xccp4 cp4 GND cap_cmim w=3u l=3u
 xst4 S4 tb4 nt4 GND sg13_hv_nmos w=1u l=0.6u
 xsm4 nt4 tmb GND GND sg13_hv_nmos w=1u l=0.6u
 xsc4 S4 cn4 nc4 GND sg13_hv_nmos w=1u l=0.6u
@@ -74,6 +76,7 @@ xqa3 qa3 GND VG VG sg13_hv_pmos w=0.5u l=8u
 xqb3 qb3 GND VG VG sg13_hv_pmos w=0.5u l=8u
 xpa3 cn3 cp3 qa3 VG sg13_hv_pmos w=0.5u l=0.5u
 xpb3 cp3 cn3 qb3 VG sg13_hv_pmos w=0.5u l=0.5u
+xccp3 cp3 GND cap_cmim w=3u l=3u
 xst3 S3 tb3 nt3 GND sg13_hv_nmos w=1u l=0.6u
 xsm3 nt3 tmb GND GND sg13_hv_nmos w=1u l=0.6u
 xsc3 S3 cn3 nc3 GND sg13_hv_nmos w=1u l=0.6u
@@ -95,6 +98,7 @@ xqa2 qa2 GND VG VG sg13_hv_pmos w=0.5u l=8u
 xqb2 qb2 GND VG VG sg13_hv_pmos w=0.5u l=8u
 xpa2 cn2 cp2 qa2 VG sg13_hv_pmos w=0.5u l=0.5u
 xpb2 cp2 cn2 qb2 VG sg13_hv_pmos w=0.5u l=0.5u
+xccp2 cp2 GND cap_cmim w=3u l=3u
 xst2 S2 tb2 nt2 GND sg13_hv_nmos w=1u l=0.6u
 xsm2 nt2 tmb GND GND sg13_hv_nmos w=1u l=0.6u
 xsc2 S2 cn2 nc2 GND sg13_hv_nmos w=1u l=0.6u
@@ -116,6 +120,7 @@ xqa1 qa1 GND VG VG sg13_hv_pmos w=0.5u l=8u
 xqb1 qb1 GND VG VG sg13_hv_pmos w=0.5u l=8u
 xpa1 cn1 cp1 qa1 VG sg13_hv_pmos w=0.5u l=0.5u
 xpb1 cp1 cn1 qb1 VG sg13_hv_pmos w=0.5u l=0.5u
+xccp1 cp1 GND cap_cmim w=3u l=3u
 xst1 S1 tb1 nt1 GND sg13_hv_nmos w=1u l=0.6u
 xsm1 nt1 tmb GND GND sg13_hv_nmos w=1u l=0.6u
 xsc1 S1 cn1 nc1 GND sg13_hv_nmos w=1u l=0.6u
@@ -137,6 +142,7 @@ xqa0 qa0 GND VG VG sg13_hv_pmos w=0.5u l=8u
 xqb0 qb0 GND VG VG sg13_hv_pmos w=0.5u l=8u
 xpa0 cn0 cp0 qa0 VG sg13_hv_pmos w=0.5u l=0.5u
 xpb0 cp0 cn0 qb0 VG sg13_hv_pmos w=0.5u l=0.5u
+xccp0 cp0 GND cap_cmim w=3u l=3u
 xst0 S0 tb0 nt0 GND sg13_hv_nmos w=1u l=0.6u
 xsm0 nt0 tmb GND GND sg13_hv_nmos w=1u l=0.6u
 xsc0 S0 cn0 nc0 GND sg13_hv_nmos w=1u l=0.6u

@@ -1,4 +1,4 @@
-"""Generator of the datasheet's transistor plots, doc/plots/{trim,loadstep,loop,startup,noise}.png,
+"""Generator of the datasheet's transistor plots, doc/plots/{trim,loadstep,loop,startup,noise,sar}.png,
 from the benches of signoff/geodrop.toml at tt, 3.3 V, 27 C (extracted reference and gain stage).
 
 Each bench runs through signoff.  A deck bench's own deck (run.sp in its run folder, with the
@@ -117,16 +117,24 @@ def trim() -> None:
     save(fig, "trim", GENERATOR, command)
 
 
-def loadstep() -> None:
-    command, folders = bench("loadstep", "temp=27")
-    wave, log = folders[0] / "loadstep_mid.txt", folders[0] / "command.log"
+def wave_bench(name: str, wave_name: str, names: list[str], columns: int, rows: int,
+               *at: str) -> tuple[str, dict[str, float], np.ndarray]:
+    """Run a command bench at tt; return its command, its figures NAMES and the data file
+    WAVE_NAME that it left in its one run folder (COLUMNS wide, at least ROWS long)."""
+    command, folders = bench(name, *at)
+    wave, log = folders[0] / wave_name, folders[0] / "command.log"
     if len(folders) != 1 or not wave.is_file() or not log.is_file():
-        fail(f"{command}: no single run folder with loadstep_mid.txt and command.log")
-    got = figures(log.read_text(), ["undershoot_mv", "release_peak_v", "light_undershoot_mv",
-                                    "light_release_v"], "loadstep")
+        fail(f"{command}: no single run folder with {wave_name} and command.log")
+    got = figures(log.read_text(), names, name)
     cols = np.loadtxt(wave, ndmin=2)
-    if cols.shape[1] != 4 or len(cols) < 50 or not np.isfinite(cols).all():
+    if cols.shape[1] != columns or len(cols) < rows or not np.isfinite(cols).all():
         fail(f"{wave}: {cols.shape} values, or NaN in them")
+    return command, got, cols
+
+
+def loadstep() -> None:
+    command, got, cols = wave_bench("loadstep", "loadstep_mid.txt", ["undershoot_mv", "release_peak_v",
+                                    "light_undershoot_mv", "light_release_v"], 4, 50, "temp=27")
     t, vout, iload = 1e6 * cols[:, 0], cols[:, 1], cols[:, 3]  # v(il) is the sink's current in mA
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
     ax.plot(t, vout, color="tab:blue")
@@ -170,14 +178,8 @@ def loop() -> None:
 
 
 def startup() -> None:
-    command, folders = bench("startup", "temp=27")
-    wave, log = folders[0] / "startup_wave.txt", folders[0] / "command.log"
-    if len(folders) != 1 or not wave.is_file() or not log.is_file():
-        fail(f"{command}: no single run folder with startup_wave.txt and command.log")
-    got = figures(log.read_text(), ["code", "reach_us", "peak_v", "ref_us"], "startup")
-    cols = np.loadtxt(wave, ndmin=2)
-    if cols.shape[1] != 4 or len(cols) < 50 or not np.isfinite(cols).all():
-        fail(f"{wave}: {cols.shape} values, or NaN in them")
+    command, got, cols = wave_bench("startup", "startup_wave.txt", ["code", "reach_us", "peak_v", "ref_us"],
+                                    4, 50, "temp=27")
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
     ax.plot(1e6 * cols[:, 0], cols[:, 1], label=f"VOUT (1.14 V at {got['reach_us']:.1f} us, peak {got['peak_v']:.3f} V)")
     ax.plot(1e6 * cols[:, 0], cols[:, 3], label=f"VREF (within 2% at {got['ref_us']:.1f} us)")
@@ -209,9 +211,41 @@ def noise() -> None:
     save(fig, "noise", GENERATOR, command)
 
 
+def sar() -> None:
+    command, got, cols = wave_bench("sar", "sar_wave.txt", ["code", "error_mv", "tm_min_v", "tm_max_v"], 7, 100)
+    time = cols[:, 0]
+    fig, (pins, out) = plt.subplots(2, 1, figsize=(7, 5.5), dpi=100, sharex=True,
+                                    gridspec_kw={"height_ratios": [1.2, 1]})
+    for i, (name, column) in enumerate((("TM", 2), ("RSTN", 3), ("START", 4), ("DONE", 5))):
+        level = cols[:, column] / max(np.max(cols[:, column]), 1e-3)
+        pins.plot(time, 1.5 * (3 - i) + level, lw=1)
+        pins.text(-5, 1.5 * (3 - i) + 0.3, name, ha="right", fontsize=8)
+    pins.step(time, 6.5 + cols[:, 6] / 63, where="post", lw=1)
+    pins.text(-5, 6.8, "code", ha="right", fontsize=8)
+    pins.set_yticks([])
+    pins.set_title(f"Trim search in test mode, tt, 3.3 V, 27 C, 1 mA: code {got['code']:.0f}, "
+                   f"{got['error_mv']:.2f} mV from 1.200 V", fontsize=10)
+    out.plot(time, cols[:, 1])
+    out.axhline(1.2032, color="gray", lw=0.8, ls="--")
+    out.set_ylabel("VOUT (V)")
+    out.set_xlabel("time (us)")
+    out.text(0.01, 0.05, f"VOUT from TM's rise to its fall: {got['tm_min_v']:.3f} to {got['tm_max_v']:.3f} V; "
+             "dashed: VTRIM", transform=out.transAxes, fontsize=8)
+    for ax in (pins, out):
+        ax.grid(True, alpha=0.3)
+    save(fig, "sar", GENERATOR, command)
+
+
+PLOTS = {"trim": trim, "loadstep": loadstep, "loop": loop, "startup": startup, "noise": noise, "sar": sar}
+
+
 def main() -> None:
-    for plot in (trim, loadstep, loop, startup, noise):
-        plot()
+    chosen = sys.argv[1:] or list(PLOTS)
+    unknown = [name for name in chosen if name not in PLOTS]
+    if unknown:
+        fail(f"no plot {', '.join(unknown)}; the plots are {', '.join(PLOTS)}")
+    for name in chosen:
+        PLOTS[name]()
 
 
 if __name__ == "__main__":

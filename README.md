@@ -11,7 +11,10 @@ absolute temperature, set by a weak-inversion pair and a PMOS self-cascode. A ra
 the flat VTOP, with six trim bits, is the 1.20 V reference of a folded-cascode error
 amplifier around the PMOS pass device. The reference and the gain stage are drawn in Magic
 from the kit's device generators; every bench simulates their extracted netlists, and the
-bias generator, error amplifier and pass device stay schematic.
+bias generator, error amplifier and pass device stay schematic. In test mode a
+successive-approximation search finds the trim code on the die against a target VTRIM that
+the tester applies: a comparator and level shifters on transistors, and a small logic block
+in SystemVerilog on the kit's standard cells, with its own OpenROAD flow.
 
 ## Block diagram
 
@@ -28,6 +31,11 @@ bias generator, error amplifier and pass device stay schematic.
                                     │     └──────────────────┘ └────▲─────┘   VSREF 1.20 V    │
                                     └───────────────────────────────┘                         │
                                   benches: 100 pF cap_cmim and a 0.1 to 5 mA sink at VOUT ────┘
+
+ test mode:  T5..T0, TM ──► gdr_shift ──► S5..S0 to gdr_gain's trim inputs
+                              ▲    │ TML
+ VTRIM, VSENSE ──► gdr_cmp ── CMP ─┼──► gdr_sar (RTL, standard cells on VOUT) ──► D5..D0, DONE
+                                   └── C5..C0 = D5..D0 ◄── CLK, RSTN, START
 ```
 
 | file | block |
@@ -37,7 +45,10 @@ bias generator, error amplifier and pass device stay schematic.
 | `ip/gdr_gain.spice` | PMOS-input amplifier, current-limited PMOS output stage, divider MP1/MP2, 6-bit ratio tap with scaled switches, trim and RDY inputs through clamps into inverters on VG, RDY hold and soft start of VSREF; drawn in `layout/gdr_gain.tcl` |
 | `ip/gdr_ea.spice` | NMOS-input folded cascode in weak inversion, INP = VSENSE, INN = VSREF; release boost into G with a brake, and a release sink at VSENSE; G held at VIN while RDY is low; weak always-on pull-up |
 | `ip/gdr_pass.spice` | pass PMOS sized by its light-load gm; Miller Cc 8 pF with Rz 4.6 kOhm |
-| `ip/geodrop.spice` | top level: `geodrop VIN VOUT VSENSE GND T5 T4 T3 T2 T1 T0` |
+| `ip/gdr_shift.spice` | the T and TM pins through clamps onto VG; six up-shifters from VOUT to VG for the search's code; selectors giving the gain stage the pins' code while TM is low and the search's while it is high; TML, TM in the VOUT domain |
+| `ip/gdr_cmp.spice` | the search's comparator: PMOS pair from VIN, output stage latched on VOUT, off while TML is low |
+| `rtl/gdr_sar.sv` | the search's logic: mid code while RSTN or TML is low, six trials of 10 clocks at 200 kHz, MSB first; flow in `flow/` |
+| `ip/geodrop.spice` | top level: `geodrop VIN VOUT VSENSE GND T5 T4 T3 T2 T1 T0 TM VTRIM CLK RSTN START D5 D4 D3 D2 D1 D0 DONE` |
 
 ## Results
 
@@ -148,10 +159,13 @@ not drawn.
     make crossings   # the crossing corners, outside CI; logs in build/crossings/
     make yield       # the model's mismatch yield at each corner, outside CI (about 8 minutes a corner)
     make area        # device area of every block from its netlist
+    make sar-logic   # the search's RTL bench alone (Icarus)
+    make sar-flow    # the search's logic through OpenROAD (results in build/sar_flow)
     make plots       # the plots in doc/plots/ (about 20 minutes)
 
 `signoff` is a tool this project needs (installed on the design machine, not part of the
-project): it runs the project's benches at the typical, slow and fast corners and in
+project), like ngspice, Magic, netgen, KLayout, Icarus Verilog and OpenROAD with its flow
+scripts at `$FLOW_HOME`: it runs the project's benches at the typical, slow and fast corners and in
 fixed-seed mismatch, holds each figure to the specification's locked limits, and for the
 drawn blocks runs DRC, LVS and extraction. Only its last line `SIGNOFF PASS` means signed
 off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which

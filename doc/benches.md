@@ -24,9 +24,9 @@ dead state voids the run instead of passing. Figures are printed as `name = numb
 | `shift.sp` | the shifters alone on VG as gdr_bias gives it (7/8 VIN behind 1.05 MOhm with the 9.1 pF reservoir), the code from standard-cell buffers on an ideal VOUT of 1.08 V, each S loaded by a copy of gdr_gain's clamp, keeper and inverter; T patterns with TM low, codes with TM high, TM toggled; every source ramps from 0, and the deck runs at reltol 1e-5 and abstol 1 pA | level_pct, settle_us, idd_na, vg_dip_pct |
 
 Every deck that simulates the regulator includes `benches/testoff.inc`: TM, VTRIM, CLK, RSTN
-and START held at GND through 1 kOhm, and the search's logic as `benches/sar_idle.inc`, the
-kit's tie cells on VOUT holding D5..D0 at 100000 and DONE low, which is the RTL's state while
-TML is low. The command benches take the same from `benches/common.py`; the stress bench's
+and START held at GND through 1 kOhm, and the search's logic as `benches/sar_idle.inc`, a
+standard-cell buffer on VOUT for each output with its input at its rail, holding D5..D0 at
+100000 and DONE low, which is the RTL's state while TML is low. The command benches take the same from `benches/common.py`; the stress bench's
 third run raises TM with VIN and sets VTRIM to its target.
 
 The loop figures are printed only when the loop gain at 10 Hz is at least 40 dB with the

@@ -133,7 +133,9 @@ driven by only 1.08 V wins against it at ss, −40 C with VG at 3.15 V; the B si
 from its source, so no inverter is needed on VOUT. An AOI22 selector on VG gives
 S = T while TM is low and S = C while TM is high, and S drives gdr_gain's clamped trim
 inputs. TML, TM brought down to VOUT, is an inverter on VOUT whose devices are at rated
-length since its input swings to VG. Every path is CMOS, so the block draws leakage only.
+length since its input swings to VG. Every path is CMOS, so the block draws leakage only. A 15 fF capacitor holds each
+shifter's cp node low while VG rises, so that the shifters power up as for a low bit rather
+than undecided until VOUT arrives.
 
 VG is a 1 MOhm rail with a 9.1 pF reservoir. The shifters' own switching takes 0.25 pC from
 it, a dip of at most 3.7 % (shift_vg_dip). The larger load is gdr_gain's trim switches: when

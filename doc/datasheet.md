@@ -22,6 +22,13 @@ amplifier and pass device as schematics. "Model" figures come from the Python mo
 | VOUT | output | 1.20 V, 0.1 to 5 mA, 100 pF load capacitor to GND |
 | VSENSE | input | output sense, tied to VOUT at the load |
 | T5 to T0 | input | trim code, T5 the most significant bit, each at VIN (1) or GND (0); static; each enters through a clamp to the internal gate rail and draws no static current |
+| TM | input | test mode, at VIN (1) or GND (0); GND in application; while high the trim comes from the search's code instead of T5 to T0 |
+| VTRIM | input | the search's target, applied by the tester in test mode (1.200 V plus half the typical step, 1.2032 V); GND in application |
+| CLK | input | the search's clock, VOUT domain, 200 kHz; GND in application |
+| RSTN | input | clears the search to mid code (active low), VOUT domain |
+| START | input | a rising edge starts a search, at least one clock long, VOUT domain |
+| D5 to D0 | output | the search's code, VOUT domain; 100000 while TM is low |
+| DONE | output | the search has ended, VOUT domain |
 
 ## Operating conditions
 
@@ -38,6 +45,29 @@ from 50 to 100 pF at every corner and temperature, at 0.1 and 5 mA; at 200 pF it
 40.2 deg (ff_hot, 0.1 mA, 125 C). The gain margin at 5 mA is below 10 dB at ss_cold (7.8 dB
 at 50 pF, 8.5 dB at 100 pF, 10.8 dB at 200 pF): no capacitance from 50 to 200 pF meets both
 margins at every corner, and both rows stand in `signoff/pending` (loop bench, clean-clone CI run at commit 72c5b83).
+
+## Trim search in test mode
+
+The tester can find the trim code on the die instead of computing it from a measurement.
+With the regulator up on its static pins, at 27 C, 3.3 V and a static 1 mA load:
+
+1. Apply VTRIM = 1.2032 V and a 200 kHz clock on CLK; raise TM. The output moves to its
+   untrimmed value (mid code): the code is held at 100000 while TM is low and until a search
+   starts.
+2. Pulse RSTN low (optional) and raise START for at least one clock.
+3. The search tries each bit from T5 down, holding each trial for 10 clocks (50 us), and
+   keeps a bit when the output is below VTRIM. DONE rises about 310 us after START.
+4. Read D5 to D0, burn them into T5 to T0, and lower TM.
+
+![The tester's sequence in the sar bench](plots/sar.png)
+
+TM falling at any time returns the output to the static pins' code at once; RSTN, or TM
+falling and rising again, returns the code to 100000. The search's figures:
+
+SEARCH_TABLE
+
+The search's logic is 24 flip-flops and about 100 of the kit's standard cells on VOUT,
+LOGIC_FIGURES
 
 ## Device stress
 
@@ -56,7 +86,9 @@ corner and at −40 and 125 C, at mid code and its complement:
 | devices under the rated length holding more than 2.7 V | 0 | 0 |
 
 The most stressed gates in steady state are the pin clamps, with VG across them against a
-grounded pin. In the ramp the pass device's gate and the error amplifier's folding nodes are
+grounded pin; in gdr_shift the TM clamp, the keepers, the cross pairs' limiters and the
+selectors' PMOS hold VG as well (3.15 V at a 3.6 V input), and the TML inverter holds VG
+against VOUT, each at the rated length. In the ramp the pass device's gate and the error amplifier's folding nodes are
 held at VIN while VOUT and VSREF are held at GND, which dip up to 1.5 mV below GND: the ramp's
 figure exceeds the 3.6 V rating by that much, and stands in `signoff/pending`. (Stress
 bench, clean-clone CI run at commit 72c5b83.)

@@ -521,6 +521,86 @@ before the start-up settled (VREF 0.831 V against 0.895 V), which read 70 mV/V o
 sensitivity. Fix: `optran 1 1 1 100n 400u 0` in benches/ref_block.sp; settled, it reads
 0.11 mV/V there.
 
+## Trim search
+
+The comparator, the shifters and the logic were first built and run alone (the cmp, shift,
+sar_logic and sar_flow benches), then the search ran on the whole regulator (sar bench).
+
+**The comparator's first cut missed its offset and delay.** With the output mirror on VOUT
+the worst offset of 30 samples was 1.40 mV at tt and the delay 4.0 us at tt, 5.8 us at
+ss_cold. The kit's mismatch is per device, and under a PMOS diode on VOUT the NMOS mirror
+had no headroom to be made long. A 600 um^2 pair gave 1.15 mV; a four times larger tail
+gave 0.47 mV of sigma but 3.69 us at ss; NMOS at l=60u gave the same sigma and 6.4 us. Fix:
+the output mirror on VIN with OUT clamped into the VOUT domain, a cascode holding xm5's drain
+near xm6's (the systematic offset fell from 0.2 to 0.01 mV, and a 3.3 mV offset from xm5 in
+triode went with it), and the 4:1 tail. Worst of 30 samples 0.66 to 0.73 mV, delay 1.85 to
+3.30 us (cmp bench, every corner, 30 samples).
+
+**The comparator's OUT recovered slowly from near GND**, with xm6 in triode: 3.38 us fall
+delay at ss. Fix: a low clamp on OUT a threshold under xm6's gate, 2.55 us. A weak high clamp
+(w=0.5u l=4u) held OUT at 0.6 V so that ff_hot never tripped; it went back to 2u/0.5u.
+
+**The comparator chattered at its trip, and the search stopped there.** OUT moves as slowly
+as the input, and the output inverter's gate-drain charge (in the regulator also its supply
+current on VOUT, which is INP) kicked OUT back across its threshold. In the sar bench at tt
+ngspice stopped with a timestep too small at 295.5 us, as VSENSE settled through VTRIM in
+the last trial. A 3 fF positive-feedback capacitor stopped the chatter but made some ss_cold
+and ff_hot samples stop the same way. Fix: a latched output stage on VOUT (an inverter with a
+weak keeper), whose window on OUT (55 mV at ff_hot against a 9 to 14 mV kick) is below
+0.1 mV at the input; the cmp bench now also settles INP to 0.2 mV either side of the trip and
+counts CMP's edges (extra_edges 0 at every corner and sample). Its first keeper (0.5u/8u,
+0.5u/16u) stopped the ss_cold step run with a timestep too small 1.4 us after EN rose; at
+7u/14u every one of 93 runs went through.
+
+**The shifters took 5.3 to 6.5 % off VG at a code change.** The cross pair at 0.5u/10u went
+straight to VG and the keepers were 0.5u/2u: 0.94 pC and 0.63 pC at six falling bits (tt,
+3.3 V). Fix: long PMOS limiters with their gates at GND under a short cross pair (0.25 pC),
+keepers at 0.5u/8u and faster pin inverters: 2.5 to 3.7 % (shift bench, every corner at 2.7
+and 3.6 V). With gdr_gain's trim switches loaded, VG dips 16 to 19 % when five or six bits
+change at once (scratch copy of the shift bench); the reservoir gives it back with a time
+constant of about 11 us, inside a trial.
+
+**The shifters alone stopped with a timestep too small at node vg** in the ramp or at an
+input edge at most corners, at the header's reltol of 1e-4; larger and smaller steps, trap,
+rshunt and extra capacitance did not cure it. Fix: the shift deck runs at reltol 1e-5 and
+abstol 1 pA, and every source ramps from 0 (the operating point had failed gmin and source
+stepping).
+
+**The whole regulator with the test pins stopped in its supply ramp.** The iq bench at tt
+stopped at 23.8 us with a timestep too small, "trouble with node tm", and the nodeset's ramp
+at ff, 125 C, tt, -40 C and tt, 125 C the same way. ngspice names the first node in its list
+that has not converged, and the top-level pins come first, so TM was where it was seen, not
+the cause: with TM tied hard to GND the same stop named VTRIM. Every net saved up to the stop
+showed the event. The shifters sit undecided while VOUT is below a threshold (their B side is
+driven from VOUT), and as VOUT passed about 0.69 V the five of the low code bits flipped at
+once, with the kit's tie cells of the logic's idle view snapping to their rails at the same
+moment. Tried in scratch decks of the nodeset's ramp: abstol at 1 pA (it had been 0.1 nA),
+1 pF of pad capacitance on TM, 55 fF on the clamped pin nodes, and standard-cell buffers for
+the tie cells; each cured some cases but not all. Fix: 15 fF from each shifter's cp node to
+GND, so that cp lags VG as it rises and every shifter powers up as for a low bit, which is
+the logic's mid code but for bit 5; then no bank of them flips together. It ran through at
+tt, -40 and 125 C and ff, 125 C, and the project keeps with it abstol at 1 pA, the 55 fF on
+the clamped pin nodes and the buffers of the idle view (`benches/sar_idle.inc`), which
+model the cleared flops behind the logic's output buffers better than tie cells.
+
+**The logic counted two clock edges for each real one in d_cosim.** The adc_bridge's band
+between in_low and in_high gives X, and Verilog takes 0 to X and X to 1 as two rising edges;
+DONE rose at 130 us instead of 247 us. Fix: one threshold at 0.6 V, with the standard-cell
+buffers either side giving the domain's levels.
+
+**The flow inserted 65 hold buffers** (1185 um^2) for a hold slack of 0.05 ns: the SDC's
+0.5 ns clock uncertainty applied to hold too. Fix: 0.5 ns for setup, 0.05 ns for hold; no
+hold buffers. The router also needed 27 iterations for one violation until the tracks were
+put on the cells' pitch, after which it was clean in 4 (`signoff help closing`); the two
+changes were made together and are not measured apart.
+
+**The search on transistors took too long at a 1 MHz clock.** Each clock edge through the
+standard-cell buffers cut the time step to picoseconds, 113 time points a microsecond: the
+first run took 17 minutes of one core to reach 295 us of a planned 810 us. Fix: the tester's
+clock is 200 kHz with 10 clocks a trial (50 us a trial, 40 us of it seen by the comparator
+after its synchroniser), and the sequence is one whole search, RSTN after DONE and TM toggled
+mid-search, 610 us in all: 6.6 minutes at tt (sar bench at commit BENCHCOMMIT).
+
 ## Crossings
 
 `make crossings` runs each block's shortest bench and the regulator's benches, with
@@ -586,6 +666,19 @@ once more at ss_bcs, ff_wcs and ff_hot_2v7, with `--samples 0`:
 
 The reference's runs are at the wt-ref branch's commit d7c3377 and the gain stage's before
 its last capacitor (which moves no DC point); every row is met there.
+
+**The trim search's crossings.** The comparator's and the shifters' short benches at the
+three crossings (`signoff sim benches/crossings/geodrop.toml cmp shift --corner C --samples 0`,
+on the circuit of this section's commit); every row of both is met:
+
+| figure | ss_bcs | ff_wcs | ff_hot_2v7 |
+|---|---|---|---|
+| cmp offset_mv (nominal) | 0.035 | 0.046 | 0.019 |
+| cmp hyst_mv | 0.239 | 0.144 | 0.127 |
+| cmp delay_us | 2.445 | 2.466 | 2.305 |
+| cmp extra_edges | 0 | 0 | 0 |
+| shift level_pct, 2.7 and 3.6 V | 0.00022, 0.00017 | 0.00068, 0.00048 | 0.00068, 0.00048 |
+| shift vg_dip_pct, 2.7 and 3.6 V | 2.54, 3.36 | 2.99, 3.68 | 2.99, 3.68 |
 
 ## Model
 
