@@ -104,7 +104,8 @@ echo "delay_us = $&delay_us"
 * SETTLING: RISING TO 300 US, FALLING TO 500 US
 alter @vinp[pwl] = [ 0 1.2032 500u 1.2032 ]
 alter @vset[pwl] = [ $settle 500u $settle_end ]
-tran 0.1u 500u 0 0.5u
+* 0.1 us steps at most: at 0.5 us one ss_cold sample stopped with a timestep too small as CMP flipped
+tran 0.02u 500u 0 0.1u
 meas tran settle_high find v(cmp) at=300u
 meas tran settle_low find v(cmp) at=500u
 let high = v(cmp) gt 0.6

@@ -49,6 +49,21 @@ in the same way and prints its window (rhigh_window_mv). It is the uncompensated
 the figure shows what the PMOS divider buys: 133.8 mV against 3.63 mV at tt in the CI run at
 commit 3d06efe.
 
+## The on-die search
+
+In test mode the successive-approximation search keeps each trial bit, MSB first, while the
+output at the trial code is below VTRIM plus the comparator's offset (`model/trim.py`,
+`search`). On a monotonic output it ends on the highest code below VTRIM + Vos, so with
+VTRIM = 1.200 V + LSB_typ/2 its error is
+
+    |VOUT(code) − 1.200 V| ≤ LSB − LSB_typ/2 + |Vos|
+
+for the part's own step LSB. The model runs the search on its VOUT(code, 27 C) from the
+block runs of the corner, with Vos at 0 (search_error_mv) and at ±1.0 mV, the cmp_offset
+row's bound (search_worst_mv, row model_search). The step's spread over the codes is in
+VOUT(code) itself; the settling residual is not modelled, since the logic gives each trial
+40 us against a tap time constant of at most 4.3 us.
+
 ## Noise
 
 The three block runs also run `.noise` at 27 C. The reference gives its density at VREF.
