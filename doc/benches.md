@@ -67,15 +67,17 @@ with every latch on its new side.
 
 ## Run time
 
-The clean-clone CI run at commit 72c5b83 took 39 minutes on 8 cores (`HOME= bash .ci/run`).
-The tables are printed by `doc/bench_times.py` from that run's build/signoff folder: the
-configurations' checks with their wall time from each report.json, then each bench's runs,
-their sum (one core a run, so core-minutes) and the longest. The model bench failed early
-in that run (a trim parameter its decks did not set); mended, its three runs took 13.4
-core-minutes and 4.6 minutes on 3 cores (`signoff sim signoff/geodrop.toml model --corner
-tt,ss_cold,ff_hot --samples 0 -j 3` at commit f34f35e), and the model fault reruns them. The
-tempco bench, with its 90 mismatch samples, is the largest share; the trim bench runs only
-its three nominal corners since the mismatch row moved to tempco.
+The clean-clone CI run at commit 8bdfd18 took 84 minutes on 8 cores (`HOME= bash .ci/run`),
+against 39 minutes at commit 72c5b83 and an aim of 30 to 40. The tables are printed by
+`doc/bench_times.py` from that run's build/signoff folder: the configurations' checks with
+their wall time from each report.json, then each bench's runs, their sum (one core a run,
+so core-minutes) and the longest. The new benches take about 38 core-minutes (sar 21.4,
+shift 9.8, cmp 6.1, the flow 0.9), and the comparator fault reruns its 90 samples. The rest
+of the rise is in the benches that were there before: loop from 8.4 to 52.4 core-minutes,
+lineload from 3.8 to 32.1 (one run 14.3 minutes), tempco from 118 to 174, stress from 16 to
+41 with its third run. The runs were not timed apart, so the shares of abstol at 1 pA and
+of the added blocks (signoff notes operating points in loop and lineload that converged only
+by ngspice's transient fallback) are not known.
 
 | configuration | check | wall minutes |
 |---|---|---|
@@ -89,24 +91,29 @@ its three nominal corners since the mismatch row moved to tempco.
 | gdr_ref | pex | 0.0 |
 | gdr_ref | spec | 0.1 |
 | gdr_ref | faults | 0.1 |
-| geodrop | spec | 34.5 |
-| geodrop | faults | 4.9 |
+| geodrop | spec | 66.6 |
+| geodrop | faults | 17.7 |
 
 | configuration | bench | runs | core-minutes | longest run, minutes |
 |---|---|---|---|---|
 | gdr_gain | gain_block | 3 | 0.1 | 0.0 |
-| gdr_ref | ref_block | 9 | 0.1 | 0.0 |
+| gdr_ref | ref_block | 9 | 0.0 | 0.0 |
 | gdr_ref | ref_dead | 9 | 0.2 | 0.0 |
-| geodrop | gainloop | 9 | 1.3 | 0.2 |
-| geodrop | iq | 1 | 0.3 | 0.3 |
-| geodrop | lineload | 9 | 3.8 | 0.5 |
-| geodrop | loadstep | 9 | 45.7 | 5.5 |
-| geodrop | loop | 72 | 8.4 | 0.2 |
-| geodrop | model | 3 | 3.6 | 1.2 |
-| geodrop | noise | 3 | 0.2 | 0.1 |
-| geodrop | refdead | 2 | 5.3 | 2.7 |
-| geodrop | startslow | 9 | 28.5 | 3.3 |
-| geodrop | startup | 9 | 22.1 | 2.7 |
-| geodrop | stress | 6 | 16.4 | 2.9 |
-| geodrop | tempco | 93 | 118.3 | 1.9 |
-| geodrop | trim | 3 | 15.8 | 5.3 |
+| geodrop | cmp | 93 | 6.1 | 0.1 |
+| geodrop | gainloop | 9 | 1.2 | 0.1 |
+| geodrop | iq | 1 | 0.6 | 0.6 |
+| geodrop | lineload | 9 | 32.1 | 14.3 |
+| geodrop | loadstep | 9 | 69.5 | 9.7 |
+| geodrop | loop | 72 | 52.4 | 3.1 |
+| geodrop | model | 3 | 16.0 | 5.8 |
+| geodrop | noise | 3 | 0.4 | 0.1 |
+| geodrop | refdead | 2 | 7.4 | 4.0 |
+| geodrop | sar | 3 | 21.4 | 7.2 |
+| geodrop | sar_flow | 1 | 0.9 | 0.9 |
+| geodrop | sar_logic | 1 | 0.0 | 0.0 |
+| geodrop | shift | 9 | 9.8 | 1.1 |
+| geodrop | startslow | 9 | 44.7 | 5.3 |
+| geodrop | startup | 9 | 26.2 | 3.1 |
+| geodrop | stress | 6 | 40.5 | 7.0 |
+| geodrop | tempco | 93 | 174.0 | 3.3 |
+| geodrop | trim | 3 | 24.5 | 8.2 |

@@ -64,10 +64,37 @@ With the regulator up on its static pins, at 27 C, 3.3 V and a static 1 mA load:
 TM falling at any time returns the output to the static pins' code at once; RSTN, or TM
 falling and rising again, returns the code to 100000. The search's figures:
 
-SEARCH_TABLE
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| code found | 32 | 22 | 44 | sar |
+| production procedure's code, same part | 32 | 22 | 44 | sar |
+| output after the search, 1.200 V target | 1.19930 V | 1.20242 V | 1.20054 V | sar |
+| error (search_trimmed_accuracy, at most 8 mV) | 0.70 mV | 2.42 mV | 0.55 mV | sar |
+| model's error, comparator offset at 0 and at ±1.0 mV (model_search) | 0.74 mV | 2.09 mV | 0.68 mV | model |
+| output from TM's rise to its fall | 1.172 to 1.301 V | 1.159 to 1.269 V | 1.095 to 1.264 V | sar |
+| DONE after START | 310 us | 310 us | 310 us | sar |
+| comparator offset, worst of 30 samples | 0.66 mV | 0.69 mV | 0.73 mV | cmp |
+| comparator hysteresis, worst of 30 samples | 0.20 mV | 0.30 mV | 0.11 mV | cmp |
+| comparator delay at 1 mV overdrive | 2.36 us | 3.30 us | 1.85 us | cmp |
+| comparator current, enabled (TM high), nominal | 7.3 uA | 3.8 uA | 13.8 uA | cmp |
+| comparator current, TM low | 1.06 nA | 0.78 nA | 2.22 nA | cmp |
+| shifters' static current, TM low | 1.94 nA | | | shift |
+| gate rail's dip at a code change, shifters alone | 3.45 % | 3.05 % | 3.77 % | shift |
+
+The sar, model, shift and off-current figures are from the clean-clone CI run at commit
+8bdfd18. That run lost one ss_cold sample of the comparator bench (a timestep too small in
+its settling run, since mended), so the comparator's offset, hysteresis and enabled current
+are from `signoff sim signoff/geodrop.toml cmp --corner C --samples 30` at each corner after
+the mend (the bench of commit 7ee2830). The output's lowest point in test mode is the static pins' code (28, four steps
+below mid code) while TM is low mid-search, not a trial.
 
 The search's logic is 24 flip-flops and about 100 of the kit's standard cells on VOUT,
-LOGIC_FIGURES
+from its OpenROAD flow (`signoff sim signoff/geodrop.toml sar_flow`, in the CI run at commit
+8bdfd18): 1974 um² of cells, setup slack 78.7 ns with the slow 1.08 V, 125 C library and
+hold slack 0.079 ns with the fast 1.32 V, −40 C library at a 10 MHz clock (fifty times the
+tester's), no routing violations, and 0.019 uA of leakage at 1.2 V, 25 C. With TM low the
+logic, the shifters (1.9 nA) and the comparator (1.1 nA) add about 0.02 uA to the
+quiescent current at typical, against 1 uA.
 
 ## Device stress
 

@@ -583,6 +583,18 @@ tt, -40 and 125 C and ff, 125 C, and the project keeps with it abstol at 1 pA, t
 the clamped pin nodes and the buffers of the idle view (`benches/sar_idle.inc`), which
 model the cleared flops behind the logic's output buffers better than tie cells.
 
+**One comparator sample stopped in the bench's settling run.** In the CI run at commit
+8bdfd18, ss_cold sample 16 of the cmp bench stopped with a timestep too small at 322 us, as
+CMP flipped while INP settled to 0.2 mV past the trip, so the three comparator rows had no
+figure there. Fix: that run takes 0.1 us steps at most (it took 0.5 us); sample 16 then gives
+0.235 mV, and the 30 ss_cold samples meet every comparator row.
+
+**Left open after the CI run at commit 8bdfd18** (both in `signoff/pending`): the lineload
+deck's DC sweep lands on the reference's dead state at tt and ss_cold, 125 C, as it steps
+back from 3.6 to 3.3 V, which the run at 72c5b83 did not; and the stress bench's test-mode
+run, which enables the comparator through the supply ramp, puts up to 5.52 V across the
+comparator's mirror device xm5 for under 17 us (ff_hot, 125 C).
+
 **The logic counted two clock edges for each real one in d_cosim.** The adc_bridge's band
 between in_low and in_high gives X, and Verilog takes 0 to X and X to 1 as two rising edges;
 DONE rose at 130 us instead of 247 us. Fix: one threshold at 0.6 V, with the standard-cell
@@ -599,7 +611,7 @@ standard-cell buffers cut the time step to picoseconds, 113 time points a micros
 first run took 17 minutes of one core to reach 295 us of a planned 810 us. Fix: the tester's
 clock is 200 kHz with 10 clocks a trial (50 us a trial, 40 us of it seen by the comparator
 after its synchroniser), and the sequence is one whole search, RSTN after DONE and TM toggled
-mid-search, 610 us in all: 6.6 minutes at tt (sar bench at commit BENCHCOMMIT).
+mid-search, 610 us in all: 6.6 minutes at tt (sar bench run while designing, after the comparator's latch was merged), and 7.2 minutes at most of the three corners in the CI run at commit 8bdfd18.
 
 ## Crossings
 
