@@ -19,7 +19,7 @@ RESET_1 = 70.0
 VMID_WINDOW = (80.0, 88.0)
 START_1 = 90.0
 RESET_2 = 430.0         # RSTN after DONE
-START_2 = 440.0
+START_2 = 450.0         # three clocks after RSTN's release at the least: the logic leaves reset two clocks late
 TM_DROP = 540.0         # TM toggled mid-search
 TM_BACK = 570.0
 TM_FALL = 600.0
@@ -187,6 +187,7 @@ def main() -> None:
 
     # RSTN after DONE, then TM toggled mid-search
     after_reset = code_at(t, column, RESET_2 + RESET_PULSE + 3.0)
+    running = code_at(t, column, TM_DROP - 1.0)
     tm_low = code_at(t, column, TM_DROP + 5.0)
     vstatic = mean_between(t, vout, TM_BACK - 10.0, TM_BACK - 1.0)
     tm_back = code_at(t, column, TM_BACK + 5.0)
@@ -204,6 +205,7 @@ def main() -> None:
     print(f"production_code = {production}")
     print(f"code_step = {abs(code - production)}")
     print(f"reset_code = {after_reset}")
+    print(f"running_code = {running}")
     print(f"tm_low_code = {tm_low}")
     print(f"static_v = {vstatic:.5f}")
     print(f"tm_back_code = {tm_back}")
@@ -211,7 +213,8 @@ def main() -> None:
     print(f"tm_max_v = {float(np.max(vout[test_mode])):.5f}")
     wrong = [name for name, value in (("held", held), ("reset", after_reset), ("tm_low", tm_low),
                                       ("tm_back", tm_back)) if value != MID_CODE]
-    print(f"mid_code_misses = {len(wrong)}")
+    # the second search must be past its first trial when TM falls, or the case proves nothing
+    print(f"mid_code_misses = {len(wrong) + int(running == MID_CODE)}")
 
 
 if __name__ == "__main__":

@@ -73,7 +73,11 @@ pending list of that commit did not hold:
 
 The search on transistors ends within 0.70, 2.42 and 0.55 mV of 1.200 V at tt, ss_cold and
 ff_hot, on the code the production procedure computes, and the three other planted faults
-were caught. Each row is judged at tt, ss_cold and ff_hot (and in 30 mismatch samples a
+were caught. In that run the sar bench's second START came 8 us after RSTN's release, while
+the logic was still in reset, so no second search ran and TM fell with the code at 100000:
+the case of TM toggled mid-search was not exercised there. The bench now starts it 18 us
+after the release and counts a code of 100000 just before TM falls as a miss of
+`search_mid_code`; its runs after that mend are in the design notes. Each row is judged at tt, ss_cold and ff_hot (and in 30 mismatch samples a
 corner for the `_mismatch` and comparator rows). Rows from `startup_slow_ramp` on are the
 project's own, for the design review's findings, the model and the trim search; stretch
 rows are printed and gate nothing. The datasheet (`doc/datasheet.md`) gives the same table

@@ -52,7 +52,7 @@ supply-ramp transient and starts every operating point from that solution.
 | `loadstep.py` | the trim as above, then two transients at the run's temperature, each from its own supply ramp at its code, load and temperature: at mid code 0.5 to 5 to 0.5 mA and then 0.1 to 5 to 0.1 mA, at the trimmed code 0.1 to 5 to 0.1 mA, every edge 1 us and every load held 40 us; the dip is the output just before the 0.1 to 5 mA step less its lowest value from the release peak to 30 us after the release edge, and 0 where it never falls below that level | undershoot_mv, release_peak_v, light_undershoot_mv, light_release_v, light_dip_mv, trimmed_undershoot_mv, trimmed_release_v, trimmed_dip_mv |
 | `stress.py` | VIN from 0 V to the run's supply in 10 us, 0.1 mA, a step to 5 mA at 120 us and back at 170 us, at mid code and at its complement (code 31), so that every trim bit is seen in both states, and a third time in test mode (TM with VIN, the selectors on the logic's 100000 against pins at 31); the MOS devices and their nets come from the netlist that signoff hands the bench (extracted where drawn), flattened by `model/stress.py`; every terminal net is saved and the voltage across each gate is taken at every time point: the larger of VGS and VGD, and VGB where the device has no channel (VGS and VGD both below 0.4 V on the device's own side). Steady state is the last 20 us before each step and before the end; the run is voided if VREF or VOUT is dead there | steady_v, transient_v, over_us (longest time a gate holds more than 3.3 V), short_count (devices under the rated length that hold more than 2.7 V) |
 
-| `sar.py` | the search on the whole regulator at 27 C, 3.3 V, 1 mA static load, static pins at code 24: gdr_sar's RTL in ngspice's d_cosim (Icarus, built into the run folder) behind the kit's standard-cell buffers on VOUT (`benches/sar_cosim.inc`); VIN ramps in 10 us, TM rises at 60 us with RSTN high, RSTN pulses at 70 us, the output at mid code is read from 80 to 88 us, START at 90 us, then RSTN after DONE, a second START, TM low mid-search and back; the tester's clock is 200 kHz | code, bit5..bit0, error_mv, vmid_v, production_code, code_step, held_code, reset_code, tm_low_code, tm_back_code, mid_code_misses, static_v, tm_min_v, tm_max_v, search_us |
+| `sar.py` | the search on the whole regulator at 27 C, 3.3 V, 1 mA static load, static pins at code 28: gdr_sar's RTL in ngspice's d_cosim (Icarus, built into the run folder) behind the kit's standard-cell buffers on VOUT (`benches/sar_cosim.inc`); VIN ramps in 10 us, TM rises at 60 us with RSTN high, RSTN pulses at 70 us, the output at mid code is read from 80 to 88 us, START at 90 us, then RSTN after DONE, a second START 20 us later, TM low 90 us into that search and back; the tester's clock is 200 kHz | code, bit5..bit0, error_mv, vmid_v, production_code, code_step, held_code, reset_code, running_code, tm_low_code, tm_back_code, mid_code_misses, static_v, tm_min_v, tm_max_v, search_us |
 | `sar_logic.py` | no corners: the RTL bench `rtl/gdr_sar_tb.sv` in Icarus, against a behavioural comparator that answers wrongly for 37.5 us after each code change; every target 0 to 63 and beyond both ends, reset and start mid-search, TM low mid-search and after DONE, CMP held either way, each trial's length | checks, failures |
 | `sar_flow.py` | no corners: the logic through ORFS on the kit's standard cells (`flow/`, results in build/sar_flow, 3 threads), then OpenSTA on the final database with only the slow 1.08 V, 125 C library for setup and only the fast 1.32 V, -40 C library for hold; the router's final violation count; cell area and the typical library's leakage over the placed cells at 1.2 V | setup_slack_ns, hold_slack_ns, drc_violations, area_um2, leakage_ua |
 

@@ -54,7 +54,9 @@ With the regulator up on its static pins, at 27 C, 3.3 V and a static 1 mA load:
 1. Apply VTRIM = 1.2032 V and a 200 kHz clock on CLK; raise TM. The output moves to its
    untrimmed value (mid code): the code is held at 100000 while TM is low and until a search
    starts.
-2. Pulse RSTN low (optional) and raise START for at least one clock.
+2. Pulse RSTN low (optional) and raise START for at least one clock, at least three clocks
+   after RSTN has risen: the logic leaves reset two clocks after RSTN, and a START that is
+   already high by then starts nothing.
 3. The search tries each bit from T5 down, holding each trial for 10 clocks (50 us), and
    keeps a bit when the output is below VTRIM. DONE rises about 310 us after START.
 4. Read D5 to D0, burn them into T5 to T0, and lower TM.
@@ -71,7 +73,7 @@ falling and rising again, returns the code to 100000. The search's figures:
 | output after the search, 1.200 V target | 1.19930 V | 1.20242 V | 1.20054 V | sar |
 | error (search_trimmed_accuracy, at most 8 mV) | 0.70 mV | 2.42 mV | 0.55 mV | sar |
 | model's error, comparator offset at 0 and at ±1.0 mV (model_search) | 0.74 mV | 2.09 mV | 0.68 mV | model |
-| output from TM's rise to its fall | 1.172 to 1.301 V | 1.159 to 1.269 V | 1.095 to 1.264 V | sar |
+| output from TM's rise to its fall, after the bench's mend | 1.174 to 1.301 V | 1.150 to 1.269 V | 1.105 to 1.264 V | sar |
 | DONE after START | 310 us | 310 us | 310 us | sar |
 | comparator offset, worst of 30 samples | 0.66 mV | 0.69 mV | 0.73 mV | cmp |
 | comparator hysteresis, worst of 30 samples | 0.20 mV | 0.30 mV | 0.11 mV | cmp |
@@ -85,8 +87,10 @@ The sar, model, shift and off-current figures are from the clean-clone CI run at
 8bdfd18. That run lost one ss_cold sample of the comparator bench (a timestep too small in
 its settling run, since mended), so the comparator's offset, hysteresis and enabled current
 are from `signoff sim signoff/geodrop.toml cmp --corner C --samples 30` at each corner after
-the mend (the bench of commit 7ee2830). The output's lowest point in test mode is the static pins' code (28, four steps
-below mid code) while TM is low mid-search, not a trial.
+the mend (the bench of commit 7ee2830). The output from TM's rise to its fall is from the sar bench after its second search was
+mended to start (see the design notes; `signoff sim signoff/geodrop.toml sar` at each
+corner, tt from the plot's run): the lowest point is the static pins' code (28, four steps
+below mid code) while TM is low mid-search at tt and ff_hot, and trial code 16 at ss_cold.
 
 The search's logic is 24 flip-flops and about 100 of the kit's standard cells on VOUT,
 from its OpenROAD flow (`signoff sim signoff/geodrop.toml sar_flow`, in the CI run at commit

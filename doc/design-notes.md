@@ -589,6 +589,15 @@ CMP flipped while INP settled to 0.2 mV past the trip, so the three comparator r
 figure there. Fix: that run takes 0.1 us steps at most (it took 0.5 us); sample 16 then gives
 0.235 mV, and the 30 ss_cold samples meet every comparator row.
 
+**The sar bench's second search never ran.** In the CI run at commit 8bdfd18 the second
+START rose 8 us after RSTN's release; the logic leaves reset two clocks (10 us) after RSTN,
+and its START synchroniser leaves reset high, so that START was taken as already high and
+started nothing. TM then fell with the code at 100000, and the mid-search case passed
+without being exercised; the timing diagram showed it. Fix: the second START comes 18 us
+after the release, the bench prints the code just before TM falls and counts 100000 there
+as a miss of search_mid_code, and the datasheet's sequence asks for START three clocks
+after RSTN.
+
 **Left open after the CI run at commit 8bdfd18** (both in `signoff/pending`): the lineload
 deck's DC sweep lands on the reference's dead state at tt and ss_cold, 125 C, as it steps
 back from 3.6 to 3.3 V, which the run at 72c5b83 did not; and the stress bench's test-mode
