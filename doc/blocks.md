@@ -133,14 +133,16 @@ driven by only 1.08 V wins against it at ss, −40 C with VG at 3.15 V; the B si
 from its source, so no inverter is needed on VOUT. An AOI22 selector on VG gives
 S = T while TM is low and S = C while TM is high, and S drives gdr_gain's clamped trim
 inputs. TML, TM brought down to VOUT, is an inverter on VOUT whose devices are at rated
-length since its input swings to VG. Every path is CMOS, so the block draws leakage only. A 15 fF capacitor holds each
-shifter's cp node low while VG rises, so that the shifters power up as for a low bit rather
+length since its input swings to VG. Every path is CMOS, so the block draws leakage only.
+A 15 fF capacitor holds each shifter's cp node low while VG rises, so that the shifters power up as for a low bit rather
 than undecided until VOUT arrives.
 
 VG is a 1 MOhm rail with a 9.1 pF reservoir. The shifters' own switching takes 0.25 pC from
-it, a dip of at most 3.7 % (shift_vg_dip). The larger load is gdr_gain's trim switches: when
+it (split-rail design run of the shift bench, tt, 3.3 V), a dip of at most 3.8 %
+(shift_vg_dip, CI run at commit 8bdfd18). The larger load is gdr_gain's trim switches: when
 five or six bits change at once their gates take the rail down by 16 to 19 %, which recovers
-with a time constant of about 11 us, inside a trial's 40 us of settling.
+with a time constant of about 11 us, inside a trial's 40 us of settling (a scratch copy of
+the shift bench with those gates added, at tt, ss_cold and ff_hot; not a committed bench).
 
 ## gdr_cmp
 
@@ -154,8 +156,9 @@ tail is off, so no gate holds VIN. With EN low a PMOS holds OUT high and CMP low
 The output stage is a latch on VOUT: an inverter with a weak keeper, which OUT must take
 past a second threshold to flip back. OUT moves as slowly as the input near the trip, and a
 plain inverter there kicked OUT back across its threshold and chattered; the latch's
-window on OUT (55 mV at ff_hot) swamps that kick, and referred to the input it is below
-0.1 mV.
+window on OUT (55 mV at ff_hot, against a kick of 9 to 14 mV, from the comparator's design
+runs) swamps that kick, and referred to the input it adds 0.03 to 0.09 mV of hysteresis
+(cmp bench, hysteresis with and without the latch on the same ramps).
 
 ## gdr_sar
 
