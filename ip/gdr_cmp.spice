@@ -35,6 +35,7 @@ xm4 d2 d2 GND GND sg13_hv_nmos w=14u l=40u
 xm5 n5 d1 GND GND sg13_hv_nmos w=14u l=40u         ; copies xm1's current to the VIN mirror
 xm6 OUT d2 GND GND sg13_hv_nmos w=14u l=40u        ; sinks xm2's current from OUT
 xm5c pm VOUT n5 GND sg13_hv_nmos w=4u l=1u         ; holds xm5's drain near xm6's at the trip: no offset from their VDS
+xm5k n5 n5 VOUT GND sg13_hv_nmos w=0.5u l=1u       ; clamp, off in use: as xm5's channel formed in the test-mode ramp it drew n5 up to 6 V, xm5c off
 xm7 pm pm VIN VIN sg13_hv_pmos w=4u l=24u          ; strong inversion: low gm, little of the offset
 xm8 OUT pm VIN VIN sg13_hv_pmos w=4u l=24u         ; sources xm1's current into OUT
 
