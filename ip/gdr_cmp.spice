@@ -20,24 +20,23 @@ xmbe ns EN GND GND sg13_hv_nmos w=2u l=0.6u        ; enable switch
 * TAIL
 * The cascode's gate at VOUT keeps t1 above VOUT + Vth when the tail is off, so the tail's gate
 * at VIN never faces a common source that has drifted to GND.
-xmpt t1 pb VIN VIN sg13_hv_pmos w=32u l=4u         ; 8 x the reference, 5.9 uA at tt: the mirrors' share of the offset falls as 1/sqrt(I)
-xmpc cs VOUT t1 t1 sg13_hv_pmos w=40u l=1u         ; cascode, own well, wide for headroom at 2.7 V and twice the current
+xmpt t1 pb VIN VIN sg13_hv_pmos w=16u l=4u         ; 4 x the reference: 3.2 uA at 3.3 V, 1.6 uA at ss, -40 C
+xmpc cs VOUT t1 t1 sg13_hv_pmos w=20u l=1u         ; cascode, own well, wide for headroom at 2.7 V
 
 * INPUT PAIR
-xm1 d1 INP cs cs sg13_hv_pmos w=600u l=5u ng=60    ; 3000 um^2: 0.12 mV of the kit's Vth spread a pair, 0.2 mV at 1000 um^2
-xm2 d2 INN cs cs sg13_hv_pmos w=600u l=5u ng=60    ; matched to xm1, own well at cs
+xm1 d1 INP cs cs sg13_hv_pmos w=200u l=5u ng=20    ; 1000 um^2: 0.2 mV of the kit's Vth spread a pair
+xm2 d2 INN cs cs sg13_hv_pmos w=200u l=5u ng=20    ; matched to xm1, own well at cs
 
 * LOADS AND MIRRORS
 * A mirror's share of the offset goes as sqrt(I)/L whatever its width, so the NMOS are long;
 * the width keeps their Vov low enough for xm6 to stay saturated at OUT's trip at ff, 125 C.
-xm3 d1 d1 GND GND sg13_hv_nmos w=21u l=40u         ; diode load; 1.5 x the width for twice the current (28u: 3.37 us at ss_cold)
-xm4 d2 d2 GND GND sg13_hv_nmos w=21u l=40u
-xm5 n5 d1 GND GND sg13_hv_nmos w=21u l=40u         ; copies xm1's current to the VIN mirror
-xm6 OUT d2 GND GND sg13_hv_nmos w=21u l=40u        ; sinks xm2's current from OUT
-xm5c pm VOUT n5 GND sg13_hv_nmos w=24u l=1u        ; holds xm5's drain near xm6's at the trip: n5 at 0.54 V at ff, 125 C (8u: 0.48 V, xm5 near triode, -0.26 mV)
-xm5k n5 n5 VOUT GND sg13_hv_nmos w=0.5u l=1u       ; clamp, off in use: as xm5's channel formed in the test-mode ramp it drew n5 up to 6 V, xm5c off
-xm7 pm pm VIN VIN sg13_hv_pmos w=8u l=24u          ; strong inversion: low gm, little of the offset; 8u halves the 3 nm width spread's share
-xm8 OUT pm VIN VIN sg13_hv_pmos w=8u l=24u         ; sources xm1's current into OUT
+xm3 d1 d1 GND GND sg13_hv_nmos w=14u l=40u         ; diode load
+xm4 d2 d2 GND GND sg13_hv_nmos w=14u l=40u
+xm5 n5 d1 GND GND sg13_hv_nmos w=14u l=40u         ; copies xm1's current to the VIN mirror
+xm6 OUT d2 GND GND sg13_hv_nmos w=14u l=40u        ; sinks xm2's current from OUT
+xm5c pm VOUT n5 GND sg13_hv_nmos w=4u l=1u         ; holds xm5's drain near xm6's at the trip: no offset from their VDS
+xm7 pm pm VIN VIN sg13_hv_pmos w=4u l=24u          ; strong inversion: low gm, little of the offset
+xm8 OUT pm VIN VIN sg13_hv_pmos w=4u l=24u         ; sources xm1's current into OUT
 
 * OUT CLAMPS
 * OUT is kept between about 0.2 V and VOUT: below, xm6 leaves saturation and the recovery
@@ -45,7 +44,7 @@ xm8 OUT pm VIN VIN sg13_hv_pmos w=8u l=24u         ; sources xm1's current into 
 xmlc VOUT d2 OUT GND sg13_hv_nmos w=1u l=1u        ; low clamp, a threshold under xm6's gate
 xmc OUT vc GND OUT sg13_hv_pmos w=2u l=0.5u        ; high clamp, takes xm8's current at VOUT
 xmcd vc vc VOUT VOUT sg13_hv_pmos w=2u l=0.5u      ; sets vc one VSG below VOUT
-xm9 vc d1 GND GND sg13_hv_nmos w=5.25u l=40u       ; a quarter of xm5's current
+xm9 vc d1 GND GND sg13_hv_nmos w=3.5u l=40u        ; a quarter of xm5's current
 
 * OUTPUT
 * OUT crosses the trip as slowly as the input, and a plain inverter's gate-drain charge kicked

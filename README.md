@@ -65,11 +65,22 @@ pending list of that commit did not hold:
   too small; with 0.1 us steps at most that sample gives 0.235 mV, and the 30 samples at
   ss_cold run again after that mend met every comparator row (worst offset 0.693 mV,
   `signoff sim signoff/geodrop.toml cmp --corner ss_cold --samples 30`); tt and ff_hot were
-  not run again. The planted comparator fault
-  was judged not caught only because its row failed without it too.
+  not run again. The planted comparator fault was not caught: with the inputs swapped
+  the comparator bench stopped with an error and printed no offset, in that run and in the
+  CI run at c48a882. The bench now prints an offset of 10 mV, the ramps' reach, when CMP
+  does not follow the input, and in a patched copy all 90 runs miss `cmp_offset` with it
+  (`signoff sim signoff/geodrop.toml cmp --corner tt,ss_cold,ff_hot --samples 30`), while
+  the unpatched comparator meets every comparator row (worst offset 0.7265 mV).
 - `gate_stress_transient` was pending already, and rose from 3.6028 V to 5.52 V: the
   stress bench's new test-mode run enables the comparator through the supply ramp, and its
   mirror device xm5 holds up to 5.52 V for under 17 us.
+
+A later clean-clone CI run, at commit 7c34052, tried a resized comparator with a clamp on
+its mirror (for the offset's spread and the 5.52 V above), settled nodesets and a path
+sweep for `line_load`: `line_load` was met at all nine temperatures and corners, and the
+comparator, search and stress rows held, but the command benches' first operating point
+fell dead and their rows had no figure. Those changes were taken back (design notes, Trim
+search and Device stress); the circuit and nodesets are those of commit c48a882.
 
 The search on transistors ends within 0.70, 2.42 and 0.55 mV of 1.200 V at tt, ss_cold and
 ff_hot, on the code the production procedure computes, and the three other planted faults

@@ -11,7 +11,7 @@ dead state voids the run instead of passing. Figures are printed as `name = numb
 
 | deck | what it does | figures |
 |---|---|---|
-| `lineload.sp` | one DC sweep of a path through the grid of VIN 2.7 to 3.6 V and load 0.1 to 5 mA: from the nodeset's 1 mA the load falls to 0.1 mA, VIN crosses the range, and each 0.35 mA step of the load is taken at one end of the VIN range before VIN crosses it again (at most 75 mV or 0.175 mA a step); voided if any of the 227 points is missing or outside its window | shift_mv |
+| `lineload.sp` | one nested DC sweep, VIN 2.7 to 3.6 V in 0.15 V steps inside, load 0.1 to 5 mA outside; voided if any of the 105 points is missing or outside its window | shift_mv |
 | `iq.sp` | VIN ramps from 0 V in 10 us; input current less load current averaged over 180 to 200 us, 0.1 mA | iq_ua |
 | `loop.sp` | Middlebrook's injection between VOUT and VSENSE (VSENSE drives gates and the release sink's drain, which is off while the loop is settled, so the injection is exact to its leakage); T = −v(vout)/v(vsense); the load capacitance is the parameter cl in pF (default 100), a cap_cmim scaled by area; the gain margin is read where the phase first falls through −180 deg, and where it never does below 1 GHz the attenuation at 1 GHz is printed, a lower bound while the gain still falls | pm_deg, ugf_mhz, lf_gain_db, gm_db |
 | `gainloop.sp` | the same between the gain stage's FBO and FBI, the regulator closed around it | pm_deg, ugf_mhz |
@@ -57,10 +57,8 @@ supply-ramp transient and starts every operating point from that solution.
 | `sar_flow.py` | no corners: the logic through ORFS on the kit's standard cells (`flow/`, results in build/sar_flow, 3 threads), then OpenSTA on the final database with only the slow 1.08 V, 125 C library for setup and only the fast 1.32 V, -40 C library for hold; the router's final violation count; cell area and the typical library's leakage over the placed cells at 1.2 V | setup_slack_ns, hold_slack_ns, drc_violations, area_um2, leakage_ua |
 
 `benches/nodeset.py` (`make nodeset`) writes the nodesets: for each process it runs the same
-supply ramp on the regulator, with the drawn blocks' extracted netlists, then 20 ms more at 0.5 us
-steps at most, so that the nets only leakage sets (the comparator's while it is off, the
-selectors' stacks) come near their DC level, and keeps every net of the last point; where
-that run stops in the ramp (ss, 27 C), the ramp alone at 20 ns steps stands. A fast-MOS solution at 2.7 V and −40 C is picked by the kit's oxide factor,
+supply ramp on the regulator, with the drawn blocks' extracted netlists, and keeps every net
+of the last point. A fast-MOS solution at 2.7 V and −40 C is picked by the kit's oxide factor,
 not by the supply. The command benches' own nodeset writes each trim bit's latches (the
 clamped pin and its inverter in gdr_shift, the selector's output, and the clamped input and
 its inverter in gdr_gain) as an expression of the bit's parameter and the

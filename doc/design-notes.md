@@ -336,15 +336,17 @@ out. What is left after it is structural: the pass device's gate and the folding
 held at VIN while VOUT and VSREF are held at GND, and these dip 0 to 1.5 mV below GND, so a
 gate holds the input plus the dip for about 5 us. That row stands in `signoff/pending`.
 
-**The comparator's xm5 held 5.52 V in the test-mode ramp.** The stress bench's third run
-raises TM with VIN, so the comparator is enabled through the supply ramp. In the CI run at
-commit 8bdfd18 xm5's drain n5 rose to 6.1 V at ff_hot, 125 C, 20.3 us into the run, for
+**The comparator's xm5 held 5.52 V in the test-mode ramp (open).** The stress bench's third
+run raises TM with VIN, so the comparator is enabled through the supply ramp. In the CI run
+at commit 8bdfd18 xm5's drain n5 rose to 6.1 V at ff_hot, 125 C, 20.3 us into the run, for
 about 300 ns: as VOUT arrived, D1 rose and xm5's channel (14u/40u) formed and drew its charge
 from n5, while xm5c, its gate at VOUT below n5 less a threshold, was off and nothing else
 held n5 (a rerun of that deck gave the same 6.1 V at reltol 1e-5 and with trap integration).
-Fix: an NMOS diode from n5 to VOUT (xm5k, 0.5u/1u), off in use; the ramp's worst is then
-3.6014 to 3.6026 V again, on the error amplifier's boost pair (`signoff sim
-signoff/geodrop.toml stress --corner ff_hot --samples 0`, commit efbb59b).
+Attempt 1: an NMOS diode from n5 to VOUT (xm5k, 0.5u/1u), off in use; the ramp's worst was
+then 3.6010 to 3.6026 V over the corners, on the error amplifier's boost pair (`signoff sim
+signoff/geodrop.toml stress --corner ff_hot --samples 0` at commit efbb59b, and the CI run
+at commit 7c34052). Not kept, with the comparator's resize (Trim search): the device
+reshuffles the fixed-seed mismatch draws, and without the resize cmp_offset missed.
 
 ## Load steps and load capacitance
 
@@ -544,7 +546,7 @@ gave 0.47 mV of sigma but 3.69 us at ss; NMOS at l=60u gave the same sigma and 6
 the output mirror on VIN with OUT clamped into the VOUT domain, a cascode holding xm5's drain
 near xm6's (the systematic offset fell from 0.2 to 0.01 mV, and a 3.3 mV offset from xm5 in
 triode went with it), and the 4:1 tail. Worst of 30 samples 0.66 to 0.73 mV, delay 1.85 to
-3.30 us (cmp bench, every corner, 30 samples; resized later, below).
+3.30 us (cmp bench, every corner, 30 samples).
 
 **The comparator's OUT recovered slowly from near GND**, with xm6 in triode: 3.38 us fall
 delay at ss. Fix: a low clamp on OUT a threshold under xm6's gate, 2.55 us. A weak high clamp
@@ -615,43 +617,46 @@ waveform built from them was undefined. The fault was not caught. Fix: the bench
 trips only when CMP follows INP - INN through the ramps; otherwise it prints offset_mv as 10,
 the ramps' reach, a lower bound (`signoff sim` of the patched copy at tt: offset_mv = 10).
 
-**The comparator's offset met its row by luck.** Adding xm5k reshuffled the fixed-seed draws,
-and the worst of 90 samples went from 0.727 to 1.0155 mV; the spread was 0.35 to 0.39 mV rms,
-so 1 mV is about 2.9 sigma and a run of 90 samples misses about one time in three. The
-shares, from the nominal bench with a source in series with one gate and the kit's
-mismatch parameters, and checked against the drawn delvto of 30 tt samples (correlation
-0.97): pair 0.20 mV, NMOS mirrors 0.19 mV, PMOS mirror 0.10 mV. Tried: twice the tail with
-the mirrors at 14u put xm5 in triode at ff_hot (-2.5 mV); mirrors at 28u gave 3.37 us at
-ss_cold; xm5c at 8u left -0.26 mV at ff_hot; a 2000 um^2 pair gave 0.25 to 0.27 mV rms; xm7
-and xm8 at 16u/48u gave 4.54 us at ss_cold. Fix: the tail at 8 times the reference (5.9 uA
-at tt), a 3000 um^2 pair, mirrors at 21u/40u, xm5c at 24u, xm7 and xm8 at 8u/24u. Worst of
-30 samples 0.556, 0.567 and 0.601 mV (rms 0.221, 0.217, 0.240 mV), delay 2.07, 2.85 and
-1.66 us, hysteresis at most 0.25 mV at tt, ss_cold and ff_hot (`signoff sim
-signoff/geodrop.toml cmp --corner tt,ss_cold,ff_hot --samples 30`). The gates' area went
-from 4695 to 10181 um^2 and the enabled current from 3.8 to 13.8 uA to 7.2 to 26.2 uA, in
-test mode only.
+**The comparator's offset meets its row by luck (open).** Adding xm5k (Device stress)
+reshuffled the fixed-seed draws, and the worst of 90 samples went from 0.727 to 1.0155 mV;
+the spread is 0.35 to 0.39 mV rms, so 1 mV is about 2.9 sigma and a run of 90 samples misses
+about one time in three. The shares, from the nominal bench with a source in series with one
+gate and the kit's mismatch parameters, and checked against the drawn delvto of 30 tt
+samples (correlation 0.97): pair 0.20 mV, NMOS mirrors 0.19 mV, PMOS mirror 0.10 mV. Tried:
+twice the tail with the mirrors at 14u put xm5 in triode at ff_hot (-2.5 mV); mirrors at 28u
+gave 3.37 us at ss_cold; xm5c at 8u left -0.26 mV at ff_hot; a 2000 um^2 pair gave 0.25 to
+0.27 mV rms; xm7 and xm8 at 16u/48u gave 4.54 us at ss_cold. Attempt 1: the tail at 8 times
+the reference, a 3000 um^2 pair, mirrors at 21u/40u, xm5c at 24u, xm7 and xm8 at 8u/24u:
+worst of 30 samples 0.556, 0.567 and 0.601 mV (rms 0.221, 0.217, 0.240 mV), delay 2.07, 2.85
+and 1.66 us at tt, ss_cold and ff_hot, and in the clean-clone CI run at commit 7c34052 every
+comparator, search and stress row held with it. In that run, though, the command benches'
+first operating point (trim_a, from the nodeset of their own 120 us ramp) failed Newton,
+gmin and source stepping and its fallback ended with VOUT at 0 V at every corner, and one
+loop point failed, so the trim, tempco, loadstep, startup and model rows had no figure. The
+run also had the settled nodesets of the next note; its tempco logs show trim_a starting
+from the nodeset of its own ramp (not the stored one), which held the resized comparator's
+floating nets. The comparator of commit c48a882 is back, and the resize waits on the nodesets.
 
-**lineload gave no figure at tt and ss_cold, 125 C.** In the CI run at commit 8bdfd18 the
-deck's nested DC sweeps fell onto a dead output at 125 C; Newton had failed there from the
-first point on, and each point came from ngspice's transient fallback, one of which ended
-with VOUT at 0 V. Bisected in scratch copies of the run at tt, 125 C: with the shifters
-replaced by resistors Newton converged, and so it did with the shifters in place once the
-nodeset left out the selectors' NMOS stack nodes (nc, nt), which with both devices off sit
-a few thermal voltages above GND, set by leakage. abstol, reltol, vntol, gmin, KLU and 2000
-iterations did not help. Leaving nets out only moved the failure: without the stack nodes,
-the comparator's nets (floating while it is off) did the same at ff_hot, 27 C or at tt,
--40 C, depending on which of them kept a nodeset. The nodeset came from the last point of a
-120 us supply ramp, where such nets are still far from their DC level (in a 5 ms run from
-that point some still moved by 0.2 V), and from there Newton, gmin and source stepping
-failed. Fix: `make nodeset` runs the ramp and then 20 ms more at 0.5 us steps at most
-(where that run stops in the ramp, as at ss, 27 C, the ramp alone at 20 ns steps stands).
-From those nodesets Newton converged at every point of lineload at all nine temperatures and
-corners, with no fallback (`signoff sim signoff/geodrop.toml lineload --corner
-tt,ss_cold,ff_hot`: 0.44 to 1.85 mV). A second run from initial conditions instead of the
-long one stopped at its first point at most corners, and leaving nets out of the nodeset
-only moved the failure (above). The deck also walks one path through the grid (VIN
-and the load follow one swept source, 75 mV or 0.175 mA a step) instead of the nested
-sweeps, whose jump back from 3.6 to 3.3 V at each load had been where the fallback began.
+**lineload gave no figure at tt and ss_cold, 125 C (open).** In the CI run at commit
+8bdfd18 the deck's nested DC sweeps fell onto a dead output at 125 C; Newton had failed
+there from the first point on, and each point came from ngspice's transient fallback, one of
+which ended with VOUT at 0 V. Bisected in scratch copies of the run at tt, 125 C: with the
+shifters replaced by resistors Newton converged, and so it did with the shifters in place
+once the nodeset left out the selectors' NMOS stack nodes (nc, nt), which with both devices
+off sit a few thermal voltages above GND, set by leakage. abstol, reltol, vntol, gmin, KLU
+and 2000 iterations did not help. Leaving nets out only moved the failure: without the
+stack nodes, the comparator's nets (floating while it is off) did the same at ff_hot, 27 C
+or at tt, -40 C, depending on which of them kept a nodeset. The nodeset comes from the last
+point of a 120 us supply ramp, where such nets are still far from their DC level (in a 5 ms
+run from that point some still moved by 0.2 V). Attempt 1: `make nodeset` ran the ramp and
+then 20 ms more at 0.5 us steps, and the deck walked one path through the grid (VIN and the
+load on one swept source, 75 mV or 0.175 mA a step) instead of the nested sweeps. lineload
+then converged at every point at all nine corners and temperatures (0.44 to 1.85 mV, also
+in the clean-clone CI run at commit 7c34052), but that run lost the command benches' rows and
+one loop point (previous note), with the resized comparator in it as well; the causes were
+not separated in the time left. Not kept: the nodesets and the deck are those of commit
+c48a882 again, and the row stands in `signoff/pending`. A second run from
+initial conditions instead of the long one stopped at its first point at most corners.
 
 **The logic counted two clock edges for each real one in d_cosim.** The adc_bridge's band
 between in_low and in_high gives X, and Verilog takes 0 to X and X to 1 as two rising edges;
@@ -739,14 +744,13 @@ its last capacitor (which moves no DC point); every row is met there.
 
 **The trim search's crossings.** The comparator's and the shifters' short benches at the
 three crossings (`signoff sim benches/crossings/geodrop.toml cmp shift --corner C --samples 0`,
-the shifters on the circuit of this section's commit, the comparator again after its resize
-for offset, in the commit that made it); every row of both is met:
+on the circuit of this section's commit); every row of both is met:
 
 | figure | ss_bcs | ff_wcs | ff_hot_2v7 |
 |---|---|---|---|
-| cmp offset_mv (nominal) | 0.017 | 0.061 | 0.0075 |
-| cmp hyst_mv | 0.200 | 0.112 | 0.105 |
-| cmp delay_us | 2.121 | 2.185 | 2.043 |
+| cmp offset_mv (nominal) | 0.035 | 0.046 | 0.019 |
+| cmp hyst_mv | 0.239 | 0.144 | 0.127 |
+| cmp delay_us | 2.445 | 2.466 | 2.305 |
 | cmp extra_edges | 0 | 0 | 0 |
 | shift level_pct, 2.7 and 3.6 V | 0.00022, 0.00017 | 0.00068, 0.00048 | 0.00068, 0.00048 |
 | shift vg_dip_pct, 2.7 and 3.6 V | 2.54, 3.36 | 2.99, 3.68 | 2.99, 3.68 |
