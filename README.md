@@ -77,9 +77,10 @@ pending list of that commit did not hold:
 
 A later clean-clone CI run, at commit 7c34052, tried a resized comparator with a clamp on
 its mirror (for the offset's spread and the 5.52 V above), settled nodesets and a path
-sweep for `line_load`: `line_load` was met at all nine temperatures and corners, and the
-comparator, search and stress rows held, but the command benches' first operating point
-fell dead and their rows had no figure. Those changes were taken back (design notes, Trim
+sweep for `line_load`: `line_load` was met at all nine temperatures and corners, the
+comparator and search rows held, and the stress bench's worst fell to 3.6026 V (the error
+amplifier's boost pair), but the command benches' first operating point fell dead and their
+rows had no figure. Those changes were taken back (design notes, Trim
 search and Device stress); the circuit and nodesets are those of commit c48a882.
 
 The search on transistors ends within 0.70, 2.42 and 0.55 mV of 1.200 V at tt, ss_cold and
