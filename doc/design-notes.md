@@ -629,10 +629,11 @@ gave 3.37 us at ss_cold; xm5c at 8u left -0.26 mV at ff_hot; a 2000 um^2 pair ga
 the reference, a 3000 um^2 pair, mirrors at 21u/40u, xm5c at 24u, xm7 and xm8 at 8u/24u:
 worst of 30 samples 0.556, 0.567 and 0.601 mV (rms 0.221, 0.217, 0.240 mV), delay 2.07, 2.85
 and 1.66 us at tt, ss_cold and ff_hot, and in the clean-clone CI run at commit 7c34052 every
-comparator and search row held with it, and the stress bench's worst fell to 3.6026 V. In that run, though, the command benches'
-first operating point (trim_a, from the nodeset of their own 120 us ramp) failed Newton,
-gmin and source stepping and its fallback ended with VOUT at 0 V at every corner, and one
-loop point failed, so the trim, tempco, loadstep, startup and model rows had no figure. The
+comparator and search row held with it, and the stress bench's worst fell to 3.6026 V. In
+that run, though, the command benches' first operating point (trim_a, from the nodeset of
+their own 120 us ramp) failed Newton, gmin and source stepping and its fallback ended with
+VOUT at 0 V, in every tempco run and in 6 of 9 loadstep and startup runs, the trim bench
+did not finish in 30 minutes, and one loop point failed; those rows had no figure. The
 run also had the settled nodesets of the next note; its tempco logs show trim_a starting
 from the nodeset of its own ramp (not the stored one), which held the resized comparator's
 floating nets. The comparator of commit c48a882 is back, and the resize waits on the nodesets.
